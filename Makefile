@@ -1,0 +1,23 @@
+# listune build
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := lna_core tune_gm tune_dac detector comparator bias
+NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
+
+.PHONY: all netlist clean
+
+all: netlist rtl
+
+include rtl/rtl.mk
+
+netlist: $(NETLISTS)
+
+# Netlist a leaf cell as a subcircuit
+build/spice/%.spice: design/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/spice $<
+	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

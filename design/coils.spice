@@ -1,0 +1,36 @@
+* listune coils
+
+* Every coil is a lumped inductor with a fixed series resistance of
+* omega*L/10 at 2.44 GHz, so Q = 10 at the band centre. coil_rscale raises
+* the resistance for the hot-coil crossing run (1.33 for aluminium at 105 C).
+.param coil_rscale=1
+.param coil_f0=2.44e9
+
+* Input transformer
+* L2 6 nH with Ls resonates the M1 gate near 2.44 GHz with an input Q near 1.
+* L1 4 nH with k = 0.6 gives omega*M near 45 ohm, so beta of +-0.2 moves f0 by
+* about +-4 %. The winding capacitance of 50 fF is split between the two ends.
+* The dots are on sec_in and pri_hot.
+.subckt transformer sec_in sec_out pri_hot pri_cold
+L2 sec_in sec_mid 6n
+R2 sec_mid sec_out {coil_rscale*6.2832*coil_f0*6n/10}
+L1 pri_mid pri_cold 4n
+R1 pri_hot pri_mid {coil_rscale*6.2832*coil_f0*4n/10}
+K1 L2 L1 0.6
+Cw1 sec_in pri_cold 25f
+Cw2 sec_out pri_hot 25f
+.ends transformer
+
+* Degeneration coil
+* 0.45 nH with the 440 um M1 puts Re(Zin) near 50 ohm.
+.subckt coil_ls a b
+L1 a mid 0.45n
+R1 mid b {coil_rscale*6.2832*coil_f0*0.45n/10}
+.ends coil_ls
+
+* Load coil
+* 3 nH gives a parallel resistance near 460 ohm at Q = 10.
+.subckt coil_load a b
+L1 a mid 3n
+R1 mid b {coil_rscale*6.2832*coil_f0*3n/10}
+.ends coil_load
