@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core tune_gm tune_dac detector comparator bias
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlist clean
+.PHONY: all netlist test clean
 
 all: netlist rtl
 
@@ -18,6 +18,10 @@ build/spice/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/spice $<
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Run the logic testbench and the measurement tests
+test: all rtl-test
+	python3 -m pytest tests -q
 
 clean:
 	rm -rf build

@@ -79,19 +79,21 @@ tran 20p 720n
 
 * Time reset release and done at half supply
 let half = v(vdd)[0] / 2
-meas tran t_release when v(rst_n)=$&half rise=1
-meas tran t_done when v(done)=$&half rise=1
-let done_ns = (t_done - t_release) * 1e9
+let t_release = vecmin(time + (v(rst_n) lt half))
+let t_done = vecmin(time + (v(done) lt half))
 
-* Read the applied code after done
-meas tran c3 find v(code3) at=700n
-meas tran c2 find v(code2) at=700n
-meas tran c1 find v(code1) at=700n
-meas tran c0 find v(code0) at=700n
-let chosen_code = 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
+* Read the applied code at the end of the run
+let last = length(time) - 1
+let chosen_code = 8 * (v(code3)[last] gt half) + 4 * (v(code2)[last] gt half)
+let chosen_code = chosen_code + 2 * (v(code1)[last] gt half) + (v(code0)[last] gt half)
 
 echo "chosen_code = $&chosen_code"
-echo "done_ns = $&done_ns"
+if t_done lt 1
+  let done_ns = (t_done - t_release) * 1e9
+  echo "done_ns = $&done_ns"
+else
+  echo "done never rose"
+end
 .endc
 
 .end

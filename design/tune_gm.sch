@@ -81,7 +81,7 @@ C {lab_pin.sym} 960 310 0 0 {name=l29 lab=steer_ref}
 C {lab_pin.sym} 960 370 0 0 {name=l30 lab=vss}
 
 T {vtune_p filter} 200 460 0 0 0.25 0.25 {}
-T {40 kohm, shorted while fast is high} 200 480 0 0 0.2 0.2 {}
+T {40 kohm into 0.1 pF, shorted while fast is high} 200 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 240 580 0 0 {name=R5 w=0.5e-6 l=12.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 550 0 0 {name=l31 lab=vtune_p}
 C {lab_pin.sym} 240 610 0 0 {name=l32 lab=gate_p}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 460 550 0 0 {name=l33 lab=vtune_p}
 C {lab_pin.sym} 420 580 0 0 {name=l34 lab=fast}
 C {lab_pin.sym} 460 610 0 0 {name=l35 lab=gate_p}
 C {lab_pin.sym} 460 580 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 640 580 0 0 {name=C4 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 580 0 0 {name=C4 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 550 0 0 {name=l37 lab=gate_p}
 C {lab_pin.sym} 640 610 0 0 {name=l38 lab=vss}
 

@@ -88,6 +88,7 @@ module cal_fsm (
                         if (code == 4'd15) begin
                             code <= next_best_code;
                             swap <= 1'b0;
+                            fast <= 1'b1;
                             done <= 1'b1;
                         end else begin
                             phase    <= SETTLE;
@@ -102,6 +103,9 @@ module cal_fsm (
                     default: phase <= SETTLE;
                 endcase
             end
+        end else begin
+            // Open the vtune switches one cycle after the best code is applied
+            fast <= 1'b0;
         end
     end
 

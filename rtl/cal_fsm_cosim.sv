@@ -1,8 +1,8 @@
 // Tuning code search for d_cosim
 `timescale 1ns / 1ps
 
-// Pack the ports into one vector each way because the simulator bridge
-// maps the first node of a bracket list onto the most significant bit.
+// One input and one output vector keep the port order fixed for d_cosim,
+// which puts the first node of each bracket list on the most significant bit.
 module cal_fsm_cosim (
     input  logic [2:0] digital_in,
     output logic [8:0] digital_out

@@ -174,7 +174,7 @@ module cal_fsm_tb;
         check(done_at - released_at <= DONE_LIMIT_NS && done_at - released_at > 640.0,
               {name, ": done timing"});
         check(code === expected[3:0] && winner == expected, $sformatf("%s: chosen code %0d", name, code));
-        check(!sample_a && !sample_b && !fast, {name, ": idle outputs after done"});
+        check(!sample_a && !sample_b && fast, {name, ": no hold tracks and fast settles the best code"});
         if (!outputs_known()) unknown_errors++;
         last_swap = swap;
 
