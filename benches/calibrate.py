@@ -26,7 +26,8 @@ DECK = """listune calibration run
 .include {netlist}
 .include {root}/design/coils.spice
 .include {root}/design/listune.spice
-.options method=gear reltol=1e-4
+* Trapezoidal integration, because gear damped the tone by 0.4 dB at a 20 ps step
+.options method=trap reltol=1e-3
 
 * Supply and bias ramped from zero in the transient, DC for the sweep
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})

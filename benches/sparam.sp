@@ -14,8 +14,9 @@ vss vss 0 0
 ibias vdd ibias 50u
 
 * Ports, with the pad and ESD load on rfin (estimated)
+.param pad_cap=100f
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-cpad rfin 0 100f
+cpad rfin 0 {pad_cap}
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 * Logic levels through kit buffers

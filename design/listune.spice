@@ -19,6 +19,8 @@ xtune sense pri vtune_p vtune_n fast ib_tune vdd vss tune_gm
 xdac b0 b1 b2 b3 vtune_p vtune_n ib_dac vdd vss tune_dac
 
 * Detector and comparator
+* The held voltage falls as the tone grows, so the holds enter the comparator
+* crossed and dec = 1 still means more power on the routed positive side.
 xdet rfout sample_a sample_b va vb ib_det vdd vss detector
-xcmp va vb swap clk dec ib_cmp vdd vss comparator
+xcmp vb va swap clk dec ib_cmp vdd vss comparator
 .ends listune

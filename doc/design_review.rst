@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work started. Each row below is a fault
+that the review showed with a failing case, the fix that the plan took, and
+the bench or run that covers it now. Figures are from schematic runs of
+``signoff sim signoff/listune.toml BENCH --corner CORNER --samples 0`` on the
+first cut, unless the row says otherwise. A finding whose run is not made yet
+points at its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 22 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and its figure
+   * - 1
+     - A subtracting sign stage puts 12 to 16 pA/sqrt(Hz) into the primary,
+       so NF exceeds 4.5 dB at ss_hot.
+     - blocks nf
+     - The sign stage selects a polarity, so primary current and noise scale
+       with abs(beta); beta narrowed to +-0.2 with L1 of 4 nH.
+     - Bench ``noise`` at all 16 codes, printing ``tune_share_pct_code_K``.
+       @NOISE@
+   * - 2
+     - A 15 to 23 degree phase error of beta tilts the gain by 0.5 to 0.9 dB,
+       so the peak sits at an end code far from the least-S11 code.
+     - degrades s11_cal, nf
+     - arg(beta) within 5 degrees by the common-gate source pole; every code
+       must meet s11_cal, nf and stability.
+     - Bench ``sparam`` prints ``beta_arg_deg``, ``rezin_peak_ohm``,
+       ``peak_code`` and ``least_s11_code``. @SPARAM@ The tilt is present
+       (see Design failures, phase of beta). The crossing run with gate
+       capacitance +-12 % is not made yet (pending row
+       ``crossing_gate_cap``).
+   * - 3
+     - Near the primary self-resonance (7.5 to 8.5 GHz) the fixed-R coil
+       model has a Q of 31 to 35, and code 15 gave abs(S11) above 1 from 8
+       to 10.5 GHz.
+     - blocks stability_k, stability_delta, tuning_loop
+     - A pole at the common-gate source between 6 and 10 GHz.
+     - Bench ``sparam`` over 0.1 to 20 GHz at all codes and every corner in
+       CI, and bench ``kick``. @STAB@
+   * - 4
+     - An 8 um2 input pair gives 2.2 to 2.8 mV of offset, so 12 mV is only
+       4.3 to 5.5 sigma.
+     - blocks detector_margin
+     - Input pair of 20 um2 or more; 1.6 mV budget referred to the holds.
+     - Bench ``offset`` (30 samples), bench ``detector`` and the goal
+       ``detector_margin``. @OFFSET@
+   * - 5
+     - Comparator input charge shared with the holds at each swap moves the
+       best hold toward the new one; the hold opened on the edge that moved
+       swap.
+     - degrades detector_margin, search_loss
+     - Matched followers after the swap pair, holds 50 times the follower
+       input, swap moves only at settle and compare swapped.
+     - Bench ``detector`` on the real schedule, printing ``droop_mv`` over
+       600 ns; the logic testbench checks that swap never moves on an edge
+       that opens a hold. @DROOP@
+   * - 6
+     - A single kick leaves net charge that drains through R_G, and the same
+       tau leaves M1 unsettled for the first codes if rst_n rises early.
+     - blocks tuning_loop, degrades calibrate
+     - A current doublet with no net charge, read at rfout; rst_n rises 5
+       tau after the supply settles.
+     - Bench ``kick`` (doublet into the M1 gate, all 16 codes). Bench
+       ``calibrate`` releases rst_n at 200 ns, against 5 tau = 150 ns after
+       the 20 ns ramp. @KICK@ The calibrate run with the reset delay swept is
+       not made yet (pending row ``crossing_reset_delay``).
+   * - 7
+     - A 10 kohm vtune resistor with a detector filter that rejects ripple by
+       60 dB needs 21 ns to settle in a 20 ns window.
+     - degrades search_loss
+     - 40 kohm, shorted by a switch while ``fast`` is high.
+     - Bench ``dac`` prints ``settle_ns`` at the tuning gate nodes; bench
+       ``detector`` prints ``settle_ns`` at the hold; bench ``noise`` runs
+       with the switch open. @SETTLE@
+   * - 8
+     - 20 calibrate runs of 6 minutes fill 8 cores in three waves, and the
+       offset, kick, two-tone and flow runs were left out.
+     - degrades the CI time aim
+     - Each calibrate run under 4 processor minutes, offset by a trim search
+       in one deck, kick codes in one deck.
+     - Processor time of every bench, read from ``report.json``, in the
+       README. @CPU@
+   * - 9
+     - The kit's bond pad model for ngspice is empty, so no bench carried pad
+       capacitance.
+     - degrades s11_cal
+     - Every bench loads rfin with 100 fF for the pad and ESD, as an
+       estimated load.
+     - Bench ``sparam`` with and without the load, once. @PAD@
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 22 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and its status
+   * - 1
+     - The rows that the specification binds on extracted layout (S21, S11,
+       NF, K, abs(Delta)) and the DRC and LVS of each drawn block are judged
+       only on schematics, because the one configuration is of kind models.
+     - blocks a release
+     - A configuration of kind analog for lna_core and tune_gm, with DRC,
+       LVS and the S21, S11, NF, K and abs(Delta) rows on extracted netlists
+       at every corner.
+     - Not built yet. The blocks are not drawn, and the pending row
+       ``analog_configuration`` holds the case until that configuration
+       passes.
+   * - 2
+     - IIP3 is read only at the model's calibrated code, while silicon can
+       stop on any code within the offset of the peak, and two-tone runs at
+       two codes cannot cover the common-gate, off and common-source states.
+     - degrades iip3
+     - Two-tone runs at codes 0, 7 and 15 at every corner, and
+       ``model.iip3_dbm`` as the worst IIP3 over every code within 0.5 dB of
+       the peak gain.
+     - Not built yet. The model is not written, and its rows stand in
+       ``signoff/pending`` with this rule in the reason.

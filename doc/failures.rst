@@ -1,0 +1,119 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause
+and the fix. Figures are from schematic runs at tt (1.20 V, 27 C) unless the
+entry names another corner. An entry marked open is not fixed yet and its row
+or figure stands in ``signoff/pending``.
+
+LNA core
+--------
+
+Capacitive input at 2.44 GHz
+   A 200 um M1 with Ls = 0.4 nH gave Zin = 35 - j109 ohm at 2.4 GHz, so the
+   input resonated far above the band. The gate needs about 850 fF behind the
+   3 pF DC block to resonate 6 nH plus Ls. Fix: M1 of 440 um (44 fingers of
+   10 um) with Ls = 0.45 nH, which gives Re(Zin) near 40 ohm with the sense
+   capacitor of the tuning transconductor on the gate.
+
+Bias mirror gave 8 mA
+   A 90:1 mirror built from one narrow diode finger against 10 um M1 fingers
+   set 8.1 mA in M1 instead of 4.5 mA, because narrow and wide fingers differ
+   and M1 sits at a lower drain voltage. Fix: a 6.1 um diode (72:1), which
+   sets 4.2 mA. The ratio still depends on finger width and must be checked
+   at every corner.
+
+Output tank below the band
+   With 750 fF of tank capacitance S21 peaked at 2.36 GHz. Fix: 650 fF
+   (20.9 um MIM), which puts the peak at 2.44 GHz.
+
+Tuning transconductor
+---------------------
+
+Common-gate bias noise
+   The common-gate gate bias came from a replica diode with no bypass, and its
+   noise reached the primary through the common-gate device. NF was 3.86 dB
+   at code 0 and 4.39 dB at code 15. Fix: a 2 pF MIM on the gate bias, which
+   brought NF to 2.89 dB and 3.35 dB.
+
+Positive range saturated by code 4
+   The level shift (4 times the DAC current into 10 kohm) moved the steering
+   pair fully over by 7 uA, so codes 0 to 4 gave the same beta, while the
+   common-source path at 27 um reached beta = 0.43 at code 15. Fix: 4.7 kohm,
+   the steering reference at 0.875 vdd, and the common-source device at 15 um,
+   then 30 um once the transformer model carried its winding capacitance.
+
+Phase of beta (open)
+   beta lags the real axis by 24 degrees at code 0 and by 38 degrees at
+   code 15 (plan budget 5 degrees), so the gain tilts by 1 dB over the codes
+   and peaks at code 15 instead of at the least-S11 code. Three attempts did
+   not move it by more than 6 degrees: sink resistor 800 to 600 ohm, sense
+   capacitor 250 to 200 fF, coupling capacitor 300 to 600 fF. Doubling the
+   common-gate current (80 um, 400 uA) improved the positive side to -19
+   degrees but cut the negative range from 0.18 to 0.07. By hand estimate the
+   lag comes from the common-gate source pole, near 2.5 GHz (about 4 mS into
+   260 fF) instead of 6 to 10 GHz, and the sink resistor leaves too little
+   headroom for a larger current at 1.08 V.
+
+Tuning DAC
+----------
+
+Code settling (open)
+   No vtune gate node settles to 1 % of a code step within the 40 ns of one
+   code at any corner. The diode loads are 8 to 40 kohm at 1 to 15 uA, the
+   fast switch injects about 1.4 mV when it opens, and the code 7 to 8 step
+   must charge the new output from 1 uA. The gate node of the positive path
+   was cut from 0.5 pF to 0.1 pF. The whole-circuit search is judged with
+   this settling by the row search_loss.
+
+Full scale spreads over corners
+   The full scale is 13.7 uA at ss_cold and 16.1 uA at ff_cold against 15 uA
+   at tt, because the NMOS reference mirror drain sits far above its diode.
+   A cascode there would fix it.
+
+Reference mirror 13 % high
+   A 1:5 mirror at L = 1 um read 13 % high at tt. Fix: L = 2 um and the width
+   trimmed to 3.75 um.
+
+Bias
+----
+
+Simple mirrors 15 % high at ff_cold
+   The drain-voltage difference between the diode and each output set 15 %
+   more current at ff_cold. A self-cascode reached -4.6 %. Fix: cascodes whose
+   gates sit one 2.6 kohm resistor drop from the bottom gates, within 0.9 %
+   at every corner.
+
+Calibration logic
+-----------------
+
+Clock edges counted twice in d_cosim
+   The band between the adc_bridge thresholds passes an unknown, and Icarus
+   takes 0 to x to 1 on clk as two rising edges. Fix: both thresholds at
+   vdd/2.
+
+Latch check missed a loop
+   Yosys with read_slang turns an incomplete always_comb into a loop, not a
+   latch. Fix: ``check -assert`` in the synthesis test.
+
+Best code applied with the vtune filters in
+   After code 15 the best code was applied with fast low, so vtune settled
+   through 40 kohm. Fix: fast is high for the first cycle after done.
+
+Benches
+-------
+
+Noise equal at every code
+   Every code after the first read the noise plot of code 0, because each
+   noise analysis adds two plots and ``setplot noise1`` kept selecting the
+   first. Fix: ``destroy all`` after each code.
+
+AC sweep of the calibration run at zero supply
+   The sweep after the transient read -90 dB, because the supply and bias are
+   piecewise-linear sources whose value at time zero is 0. Fix: a DC value on
+   each ramped source for the sweep.
+
+d_cosim after reset
+   ``reset`` between the transient and the sweep restarts the circuit, and
+   d_cosim then reports no ports. Fix: the sweep alters the code sources and
+   runs without a reset, in the same sample.

@@ -1,0 +1,69 @@
+# listune
+
+listune is a self-calibrating low-noise amplifier for the 2.44 GHz band on IHP SG13G2, built in sg13_lv devices for 1.08 to 1.32 V and -40 to 105 C. An inductively degenerated cascode is matched through a transformer whose primary is driven by a tuning transconductor, so the ratio of primary to secondary current sets the input resonance. At start-up a state machine steps a 4-bit tuning code through all 16 values, a square-law detector holds the output power of the incoming tone for the new code and for the best code so far, and a StrongARM comparator with an input swap keeps the better one.
+
+```
+                     vdd                        vdd
+                      |                          |
+                  L1 primary                   Lload
+rfin -- pad -- L2 secondary (k = 0.6) --+       |
+                      |                 |    lna_core --+-- rfout (50 ohm)
+                  tune_gm <-- sense ----+       |       |
+                   ^    ^                       Ls   detector (holds A, B)
+        vtune_p, vtune_n   fast                 |       |  va, vb
+                 tune_dac <-- b3..b0 ---+      vss  comparator (swap)
+                                        |               | dec
+      clk, rst_n --> cal_fsm (SystemVerilog) <----------+
+                                        +--> sample_a, sample_b, swap, fast, done
+```
+
+You need the sign-off tool `signoff` (installed on the build machine) besides ngspice, xschem, Icarus Verilog and Yosys. The project is signed off only when the last line of `signoff run signoff/listune.toml` reads SIGNOFF PASS. Any other verdict, SIGNOFF OPEN included, means that rows are still open, and `signoff/pending` lists them.
+
+## Quick start
+
+Run the whole circuit through its own calibration at the typical corner:
+
+```
+make && signoff sim signoff/listune.toml calibrate --corner tt --samples 0
+```
+
+Run the tests (the logic testbench, its synthesis check and the measurement tests):
+
+```
+make test
+```
+
+`bash .ci/run` does what CI does: it installs what the tests import, builds everything from source, runs the tests, runs `signoff run signoff/listune.toml` whole and prints `signoff/pending`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfin | in | RF input, 50 ohm, through the pad |
+| rfout | out | RF output into 50 ohm |
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ibias | in | 50 uA reference current into the pin |
+| clk | in | 100 MHz calibration clock |
+| rst_n | in | active-low reset; calibration starts when it rises |
+| done | out | high once the best code is applied |
+| code[3:0] | out | the applied tuning code |
+
+The analog top level is `design/listune.spice` (subcircuit `listune`) and the logic is `rtl/cal_fsm.sv`. In the analog netlist the logic-facing nets are b0 to b3 (the code), sample_a, sample_b, swap, fast, dec and the buffered clock, and the benches close the loop with the logic in ngspice's d_cosim.
+
+## Results
+
+@RESULTS@
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `design/*.sch` | leaf cells as xschem schematics, netlisted by `make` into `build/spice/` |
+| `design/coils.spice` | the transformer, Ls and Lload as lumped models with Q = 10 |
+| `design/listune.spice` | the analog top level |
+| `rtl/` | the calibration state machine and its d_cosim wrapper |
+| `benches/` | ngspice decks and the calibration run |
+| `tools/rfmeas.py` | measurements of the benches (K, Delta, noise figure, tone, ring ratio) |
+| `tests/` | the logic testbench and the measurement tests |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table and the design failures |
