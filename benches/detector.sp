@@ -1,6 +1,6 @@
-* detector held step, ripple, settling and droop on the calibration schedule
+* Detector hold step, settling and droop
 
-* Supply and bias currents
+* Supply and bias
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 idet vdd ib_det 50u
@@ -30,28 +30,55 @@ xcmp va vb swap clk dec ib_cmp vdd vss comparator
 xbdec dec_load dec vdd vss sg13g2_buf_2
 
 .options method=gear reltol=1e-4
-
-* Cap the step at 5 ps: coarser steps rectify the tone numerically,
-* and the detector output then wanders by about 0.3 mV with the clock edges.
 .save v(va) v(vb) v(dec) i(vsup)
 
 .control
+* Cap the step at 5 ps. Coarser steps rectify the tone numerically, and
+* the detector output then wanders by about 0.3 mV with the clock edges.
 tran 5p 660n 0 5p
 
-* Step: held difference right after B opens, 4.5 ns into a reset phase
+* Read the held difference 4.5 ns after B opens and 590 ns later,
+* both at the same clock and swap phase
+let va1 = -10
+let vb1 = -10
+let va2 = -10
+let vb2 = -10
 meas tran va1 find v(va) at=64.5n
 meas tran vb1 find v(vb) at=64.5n
+meas tran va2 find v(va) at=654.5n
+meas tran vb2 find v(vb) at=654.5n
+if va1 < -5
+  echo "error: hold A not read"
+  quit 1
+end
+if vb1 < -5
+  echo "error: hold B not read"
+  quit 1
+end
+if va2 < -5
+  echo "error: hold A not read at the end"
+  quit 1
+end
+if vb2 < -5
+  echo "error: hold B not read at the end"
+  quit 1
+end
 let step = 1000*(va1 - vb1)
+let droop = 1000*abs((va2 - vb2) - (va1 - vb1))
 
-* The latch kicks both holds alike, so ripple and settling are read on
-* the difference of the holds
+* Work on the difference of the holds, because the latch kicks both alike
 let dab = v(va) - v(vb)
 
-* Ripple: hold A tracking a settled tone
+* Take the ripple while A tracks a settled tone
+let ripple = -10
 meas tran ripple pp dab from=30n to=39.5n
+if ripple < -5
+  echo "error: ripple not read"
+  quit 1
+end
 let ripple_mv = 1000*ripple
 
-* Settling: one-period averages while B tracks, against its last period
+* Find the last one-period average outside 1 % of the final level
 let period = 1/2.44g
 let tend = 59.9n
 let tlastwin = tend - period
@@ -59,6 +86,14 @@ let mfinal = -10
 meas tran mfinal avg dab from=$&tlastwin to=$&tend
 let mstart = -10
 meas tran mstart find dab at=40n
+if mfinal < -5
+  echo "error: hold B not read"
+  quit 1
+end
+if mstart < -5
+  echo "error: hold B not read"
+  quit 1
+end
 let band = 0.01*abs(mstart - mfinal)
 let tlast = 40n
 let t1 = 40n
@@ -67,7 +102,7 @@ while t1 < tend - period
   let mwin = -10
   meas tran mwin avg dab from=$&t1 to=$&t2
   if mwin < -5
-    echo "error: settling window at $&t1 failed"
+    echo "error: settling window at $&t1 not read"
     quit 1
   end
   if abs(mwin - mfinal) > band
@@ -77,27 +112,14 @@ while t1 < tend - period
 end
 let settle = 1e9*(tlast - 40n)
 
-* Droop: held difference 590 ns later, same clock and swap phase
-meas tran va2 find v(va) at=654.5n
-meas tran vb2 find v(vb) at=654.5n
-let droop = 1000*abs((va2 - vb2) - (va1 - vb1))
-
-* Decisions in the first compare cycles, shown for reading only
+* Show the first two decisions and the supply current, for reading only
 meas tran d1 find v(dec) at=69.8n
 meas tran d2 find v(dec) at=79.8n
 meas tran idd avg i(vsup) from=20n to=60n
 let imua = -1e6*idd
-echo "decisions after hold B opens (swap 0 then 1): $&d1 $&d2"
+echo "decisions after hold B opens, swap 0 then 1: $&d1 $&d2"
 echo "supply current while tracking: $&imua uA"
 
-if mfinal < -5
-  echo "error: hold B not measured"
-  quit 1
-end
-if mstart < -5
-  echo "error: hold B not measured"
-  quit 1
-end
 echo "step_mv = $&step"
 echo "ripple_mv = $&ripple_mv"
 echo "settle_ns = $&settle"

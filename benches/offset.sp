@@ -1,11 +1,11 @@
-* comparator input offset by bisection over the held difference
+* Comparator offset trim search
 
-* Supply and bias current
+* Supply and bias
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 icmp vdd ib_cmp 50u
 
-* Holds: sources through 100 kOhm onto 1 pF, at a typical held level
+* Feed the holds through 100 kOhm onto 1 pF, at a typical held level
 .param vcm=0.4 vdiff=0
 vva va_src 0 {vcm + vdiff/2}
 vvb vb_src 0 {vcm - vdiff/2}
@@ -14,7 +14,7 @@ rvb vb_src vb 100k
 xca va vss cap_cmim w=25.8u l=25.8u
 xcb vb vss cap_cmim w=25.8u l=25.8u
 
-* Clock and swap through kit buffers, swap held at 0
+* Drive clock and swap through kit buffers, swap held at 0
 vck ck_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 xbck clk ck_src vdd vss sg13g2_buf_2
 xbsw swap vss vdd vss sg13g2_buf_2
@@ -26,8 +26,8 @@ xbdec dec_load dec vdd vss sg13g2_buf_2
 .save v(dec) v(vdd)
 
 .control
-* Bisect va - vb over +-30 mV in 14 steps, three decisions a step.
-* dec = 1 moves the upper bound down.
+* Bisect va - vb over +-30 mV in 14 steps of three decisions each,
+* lowering the upper bound on dec = 1
 let lo = -0.03
 let hi = 0.03
 let k = 0
@@ -56,7 +56,7 @@ while k < 14
   let k = k + 1
 end
 
-* A bound still at its start means the offset lies outside the search
+* Reject a bound that never moved, the offset then lies outside the search
 if hi > 0.0299
   echo "error: offset above +30 mV"
   quit 1

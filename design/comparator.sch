@@ -165,19 +165,14 @@ C {sg13g2_pr/rppd.sym} 1440 -420 0 0 {name=R4 w=0.5e-6 l=58e-6 model=rppd body=v
 C {lab_pin.sym} 1440 -450 0 0 {name=p115 lab=vdd}
 C {lab_pin.sym} 1440 -390 0 0 {name=p116 lab=qp}
 T {Second stage isolates the first from the latch kickback} 1180 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1640 -420 0 0 {name=C6 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1640 -450 0 0 {name=p211 lab=pp}
-C {lab_pin.sym} 1640 -390 0 0 {name=p212 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1740 -420 0 0 {name=C7 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1740 -450 0 0 {name=p213 lab=pn}
-C {lab_pin.sym} 1740 -390 0 0 {name=p214 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1840 -420 0 0 {name=C8 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1840 -420 0 0 {name=C6 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1840 -450 0 0 {name=p215 lab=qp}
 C {lab_pin.sym} 1840 -390 0 0 {name=p216 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1940 -420 0 0 {name=C9 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1940 -420 0 0 {name=C7 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1940 -450 0 0 {name=p217 lab=qn}
 C {lab_pin.sym} 1940 -390 0 0 {name=p218 lab=vss}
-T {30 and 40 fF soak up the latch kick before it reaches the holds} 1600 -360 0 0 0.2 0.2 {}
+T {40 fF soaks up the latch kick. More, or caps on pp and pn,
+and the sign no longer turns within the 5 ns after a swap at ss.} 1600 -360 0 0 0.2 0.2 {}
 T {StrongARM latch, evaluates while clk is low} 200 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 100 0 0 {name=M26 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 70 0 1 {name=p117 lab=tail}
