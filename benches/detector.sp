@@ -9,7 +9,7 @@ icmp vdd ib_cmp 50u
 * Tone at rfout: Thevenin source of the 50 ohm tap into 50 ohm.
 * The amplitude rises by step_db when hold B starts to track.
 .param tone=0.06 step_db=0.5 fc=2.44g tstep=40n
-brf rf_src 0 v = (time < tstep ? tone : tone*pwr(10, step_db/20)) * sin(2*pi*fc*time)
+brf rf_src 0 v = {tone} * (time < tstep ? 1 : pwr(10, step_db/20)) * sin(2*pi*fc*time)
 rrf rf_src rfout 25
 
 * Logic through kit buffers, 100 ps edges.
@@ -69,32 +69,29 @@ let droop = 1000*abs((va2 - vb2) - (va1 - vb1))
 * Work on the difference of the holds, because the latch kicks both alike
 let dab = v(va) - v(vb)
 
-* Take the ripple while A tracks a settled tone
+* Take the ripple while A tracks a settled tone, clear of the latch kicks
 let ripple = -10
-meas tran ripple pp dab from=30n to=39.5n
+meas tran ripple pp dab from=31.5n to=34.9n
 if ripple < -5
   echo "error: ripple not read"
   quit 1
 end
 let ripple_mv = 1000*ripple
 
-* Find the last one-period average outside 1 % of the final level
+* Find the last one-period average outside 1 % of the final level.
+* Skip the 1.5 ns after each clock edge: the latch kick decays there on
+* the tracking hold and stays on the open one, and holds only ever open
+* on a rising edge, where every hold takes the same kick.
 let period = 1/2.44g
 let tend = 59.9n
 let tlastwin = tend - period
 let mfinal = -10
 meas tran mfinal avg dab from=$&tlastwin to=$&tend
-let mstart = -10
-meas tran mstart find dab at=40n
 if mfinal < -5
   echo "error: hold B not read"
   quit 1
 end
-if mstart < -5
-  echo "error: hold B not read"
-  quit 1
-end
-let band = 0.01*abs(mstart - mfinal)
+let band = 0.01*abs(va1 - vb1)
 let tlast = 40n
 let t1 = 40n
 while t1 < tend - period
@@ -105,8 +102,11 @@ while t1 < tend - period
     echo "error: settling window at $&t1 not read"
     quit 1
   end
-  if abs(mwin - mfinal) > band
-    let tlast = t2
+  let phase = t1 - 5n*floor(t1/5n)
+  if phase > 1.5n
+    if abs(mwin - mfinal) > band
+      let tlast = t2
+    end
   end
   let t1 = t2
 end

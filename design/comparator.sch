@@ -67,43 +67,44 @@ C {lab_pin.sym} 260 -550 0 1 {name=p41 lab=swapb}
 C {lab_pin.sym} 220 -520 0 0 {name=p42 lab=swap}
 C {lab_pin.sym} 260 -490 0 1 {name=p43 lab=vss}
 C {lab_pin.sym} 260 -520 0 1 {name=p44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -600 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -600 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -630 0 1 {name=p45 lab=sa}
 C {lab_pin.sym} 420 -600 0 0 {name=p46 lab=swapb}
 C {lab_pin.sym} 460 -570 0 1 {name=p47 lab=inp}
 C {lab_pin.sym} 460 -600 0 1 {name=p48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -600 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -600 0 0 {name=M11 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -630 0 1 {name=p49 lab=sa}
 C {lab_pin.sym} 620 -600 0 0 {name=p50 lab=swap}
 C {lab_pin.sym} 660 -570 0 1 {name=p51 lab=inp}
 C {lab_pin.sym} 660 -600 0 1 {name=p52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -600 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -600 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -630 0 1 {name=p53 lab=sb}
 C {lab_pin.sym} 820 -600 0 0 {name=p54 lab=swapb}
 C {lab_pin.sym} 860 -570 0 1 {name=p55 lab=inn}
 C {lab_pin.sym} 860 -600 0 1 {name=p56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -600 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -600 0 0 {name=M13 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -630 0 1 {name=p57 lab=sb}
 C {lab_pin.sym} 1020 -600 0 0 {name=p58 lab=swap}
 C {lab_pin.sym} 1060 -570 0 1 {name=p59 lab=inn}
 C {lab_pin.sym} 1060 -600 0 1 {name=p60 lab=vdd}
-T {swap = 0: va to the positive side} 440 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -600 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {swap = 0: va to the positive side. Wide gates: at 1.08 V both
+devices are weak near 0.55 V and the swap must settle in 5 ns.} 440 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -600 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -630 0 1 {name=p61 lab=sb}
 C {lab_pin.sym} 1220 -600 0 0 {name=p62 lab=swap}
 C {lab_pin.sym} 1260 -570 0 1 {name=p63 lab=inp}
 C {lab_pin.sym} 1260 -600 0 1 {name=p64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -600 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -600 0 0 {name=M15 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -630 0 1 {name=p65 lab=sb}
 C {lab_pin.sym} 1420 -600 0 0 {name=p66 lab=swapb}
 C {lab_pin.sym} 1460 -570 0 1 {name=p67 lab=inp}
 C {lab_pin.sym} 1460 -600 0 1 {name=p68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -600 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -600 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 -630 0 1 {name=p69 lab=sa}
 C {lab_pin.sym} 1620 -600 0 0 {name=p70 lab=swap}
 C {lab_pin.sym} 1660 -570 0 1 {name=p71 lab=inn}
 C {lab_pin.sym} 1660 -600 0 1 {name=p72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -600 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -600 0 0 {name=M17 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1860 -630 0 1 {name=p73 lab=sa}
 C {lab_pin.sym} 1820 -600 0 0 {name=p74 lab=swapb}
 C {lab_pin.sym} 1860 -570 0 1 {name=p75 lab=inn}
@@ -165,14 +166,6 @@ C {sg13g2_pr/rppd.sym} 1440 -420 0 0 {name=R4 w=0.5e-6 l=58e-6 model=rppd body=v
 C {lab_pin.sym} 1440 -450 0 0 {name=p115 lab=vdd}
 C {lab_pin.sym} 1440 -390 0 0 {name=p116 lab=qp}
 T {Second stage isolates the first from the latch kickback} 1180 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1840 -420 0 0 {name=C6 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1840 -450 0 0 {name=p215 lab=qp}
-C {lab_pin.sym} 1840 -390 0 0 {name=p216 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1940 -420 0 0 {name=C7 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1940 -450 0 0 {name=p217 lab=qn}
-C {lab_pin.sym} 1940 -390 0 0 {name=p218 lab=vss}
-T {40 fF soaks up the latch kick. More, or caps on pp and pn,
-and the sign no longer turns within the 5 ns after a swap at ss.} 1600 -360 0 0 0.2 0.2 {}
 T {StrongARM latch, evaluates while clk is low} 200 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 100 0 0 {name=M26 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 70 0 1 {name=p117 lab=tail}

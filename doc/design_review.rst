@@ -27,7 +27,7 @@ First review
      - The sign stage selects a polarity, so primary current and noise scale
        with abs(beta); beta narrowed to +-0.2 with L1 of 4 nH.
      - Bench ``noise`` at all 16 codes, printing ``tune_share_pct_code_K``.
-       @NOISE@
+       At tt the tuning path makes 35 % of the output noise at code 7 and 69 % at code 15, and the worst NF over the codes within 0.5 dB of the peak is 3.88 dB; at ss_hot 35 % to 65 % and 4.30 dB (limit 4.5 dB). The share is well above the plan's budget, because the common-source device of the tuning path draws several hundred microamperes at the end codes.
    * - 2
      - A 15 to 23 degree phase error of beta tilts the gain by 0.5 to 0.9 dB,
        so the peak sits at an end code far from the least-S11 code.
@@ -35,7 +35,7 @@ First review
      - arg(beta) within 5 degrees by the common-gate source pole; every code
        must meet s11_cal, nf and stability.
      - Bench ``sparam`` prints ``beta_arg_deg``, ``rezin_peak_ohm``,
-       ``peak_code`` and ``least_s11_code``. @SPARAM@ The tilt is present
+       ``peak_code`` and ``least_s11_code``. At tt the peak code is 15 and the least-S11 code is 0 at every corner; Re(Zin) is 29 ohm at the peak code and 40 ohm at the least-S11 code; ``beta_arg_deg`` is 76 degrees at tt (the worst code with abs(beta) of 0.05 or more, near the centre where beta is small), and the end codes lag by 24 degrees (code 0) and 38 degrees (code 15). S11 at the worst code within 0.5 dB of the peak is -11.6 dB at tt and -10.4 dB at ff_cold. The tilt is present
        (see Design failures, phase of beta). The crossing run with gate
        capacitance +-12 % is not made yet (pending row
        ``crossing_gate_cap``).
@@ -46,14 +46,14 @@ First review
      - blocks stability_k, stability_delta, tuning_loop
      - A pole at the common-gate source between 6 and 10 GHz.
      - Bench ``sparam`` over 0.1 to 20 GHz at all codes and every corner in
-       CI, and bench ``kick``. @STAB@
+       CI, and bench ``kick``. Least K is 2.74 at tt and 2.74 to 3.43 over the corners; greatest abs(Delta) is 0.989 at tt and 0.990 at ff_cold, reached at the low end of the sweep where both ports are reflective. The worst kick ring ratio is 2.3e-7 (ff_cold).
    * - 4
      - An 8 um2 input pair gives 2.2 to 2.8 mV of offset, so 12 mV is only
        4.3 to 5.5 sigma.
      - blocks detector_margin
      - Input pair of 20 um2 or more; 1.6 mV budget referred to the holds.
      - Bench ``offset`` (30 samples), bench ``detector`` and the goal
-       ``detector_margin``. @OFFSET@
+       ``detector_margin``. Offset sigma 1.43 mV at tt over 30 samples; the least detector step for 0.5 dB is 14.0 mV (ss_hot), so ``detector_margin`` is 9.8.
    * - 5
      - Comparator input charge shared with the holds at each swap moves the
        best hold toward the new one; the hold opened on the edge that moved
@@ -63,7 +63,7 @@ First review
        input, swap moves only at settle and compare swapped.
      - Bench ``detector`` on the real schedule, printing ``droop_mv`` over
        600 ns; the logic testbench checks that swap never moves on an edge
-       that opens a hold. @DROOP@
+       that opens a hold. The held difference moves by 0.03 mV over 600 ns at ss_hot (0.05 mV worst, ff_cold).
    * - 6
      - A single kick leaves net charge that drains through R_G, and the same
        tau leaves M1 unsettled for the first codes if rst_n rises early.
@@ -72,7 +72,7 @@ First review
        tau after the supply settles.
      - Bench ``kick`` (doublet into the M1 gate, all 16 codes). Bench
        ``calibrate`` releases rst_n at 200 ns, against 5 tau = 150 ns after
-       the 20 ns ramp. @KICK@ The calibrate run with the reset delay swept is
+       the 20 ns ramp. Worst ring ratio 1.7e-7 at tt, 2.3e-7 at ff_cold (limit 0.01). The calibrate run with the reset delay swept is
        not made yet (pending row ``crossing_reset_delay``).
    * - 7
      - A 10 kohm vtune resistor with a detector filter that rejects ripple by
@@ -81,7 +81,7 @@ First review
      - 40 kohm, shorted by a switch while ``fast`` is high.
      - Bench ``dac`` prints ``settle_ns`` at the tuning gate nodes; bench
        ``detector`` prints ``settle_ns`` at the hold; bench ``noise`` runs
-       with the switch open. @SETTLE@
+       with the switch open. The vtune gate nodes do not settle to 1 % within the 40 ns of a code at any corner (``settle_ns`` = 40, the end of its window), which is open (pending row ``dac_settling``). The held detector output settles to 1 % in 11.9 ns at tt and in 16.4 ns at ff_cold, against 12 ns in the plan.
    * - 8
      - 20 calibrate runs of 6 minutes fill 8 cores in three waves, and the
        offset, kick, two-tone and flow runs were left out.
@@ -89,14 +89,14 @@ First review
      - Each calibrate run under 4 processor minutes, offset by a trim search
        in one deck, kick codes in one deck.
      - Processor time of every bench, read from ``report.json``, in the
-       README. @CPU@
+       README. One calibrate run takes 130 processor seconds at tt against the plan's 4 minutes; the whole spec check of ``signoff run`` took 810 s of wall time on 8 cores.
    * - 9
      - The kit's bond pad model for ngspice is empty, so no bench carried pad
        capacitance.
      - degrades s11_cal
      - Every bench loads rfin with 100 fF for the pad and ESD, as an
        estimated load.
-     - Bench ``sparam`` with and without the load, once. @PAD@
+     - Bench ``sparam`` with and without the load, once. Run once at tt with stand-in detector and comparator cells before those cells existed: S11 at the worst code within 0.5 dB of the peak was -11.60 dB with the 100 fF and -11.63 dB without it, and S21 15.57 dB against 15.53 dB.
 
 Second review
 -------------

@@ -52,7 +52,29 @@ The analog top level is `design/listune.spice` (subcircuit `listune`) and the lo
 
 ## Results
 
-@RESULTS@
+Every figure below is from the schematic (no layout is drawn yet), from the run `signoff run signoff/listune.toml` on this revision (@RUN@). The worst value is taken over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, over four seeded mismatch samples at each. The value at tt is listed too.
+
+| Row | Limit | At tt | Worst | Where | Status |
+|---|---|---|---|---|---|
+@TABLE@
+
+The search meets 0.5 dB at tt and ff_cold in every sample, but at ss_hot and ss_cold it often stops at code 8, where the sign of the tuning path changes, and in one ss_cold sample at code 0. The row stays open in `signoff/pending` (see Design failures in `doc/failures.rst`).
+
+Other figures of the same runs at tt: the search chose code 15, which is also the peak of the AC sweep, while the least-S11 code is 0; arg(beta) lags by 24 degrees at code 0 and 38 degrees at code 15; beta runs from +0.17 (code 0) to -0.14 (code 15); Re(Zin) is 29 ohm at the peak code and 40 ohm at the least-S11 code; the tuning path makes 35 % (code 7) to 69 % (code 15) of the output noise; the comparator offset sigma is 1.43 mV over 30 samples, and the detector moves 14.0 mV for 0.5 dB at ss_hot, so the detector margin is 9.8 sigma.
+
+### Processor time
+
+The sign-off report (`report.json`) gives the time of each check only: the spec check took @SPECS@ s of wall time on 8 cores. The processor time of one run of each bench at tt was taken by running the deck that the sign-off tool wrote again under `/usr/bin/time`, with the tool's start-up file (one thread).
+
+| Bench | Runs in a whole sign-off | Processor time of one run at tt |
+|---|---|---|
+| calibrate | 20 (4 corners, 16 mismatch samples) | 130 s, against the plan's 4 minutes |
+| sparam | 4 | 12 s |
+| noise | 4 | 9 s |
+| kick | 4 | 109 s |
+| detector | 4 | 153 s |
+| offset | 30 (mismatch at tt) | 17 s |
+
 
 ## Layout of the project
 
