@@ -51,10 +51,7 @@ ain [clk rst_n dec] [clk_d rst_n_d dec_d] to_logic
 .model to_logic adc_bridge(in_low={half} in_high={half} rise_delay=10p fall_delay=10p)
 xdecload dec_load dec vdd vss sg13g2_buf_2
 
-* Calibration logic in Icarus
-acal [clk_d rst_n_d dec_d]
-+ [code3_d code2_d code1_d code0_d sample_a_d sample_b_d swap_d fast_d done_d] cal_logic
-.model cal_logic d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/cal_fsm_cosim.vvp"] delay=200p
+{logic}
 
 * Bench code select for the AC sweep, transparent while sweep is 0
 vsweep sweep_a 0 0
@@ -92,17 +89,28 @@ xdut rfin rfout vdd vss ibias clk b0 b1 b2 b3 sample_a sample_b swap fast dec li
 set wr_singlescale
 set wr_vecnames
 
-* Calibrate from power-up
-tran {step} {stop} 0 {step}
-let supply_power = -v(vdd)*i(vdd)
-wrdata tran.txt v(rfout) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) supply_power
-
-* Sweep every code in the same sample, with the sources altered and no reset
-alter vsweep dc = {vdd}
-{sweep}
+{analysis}
 .endc
 .end
 """
+
+LOGIC = """* Calibration logic in Icarus
+acal [clk_d rst_n_d dec_d]
++ [code3_d code2_d code1_d code0_d sample_a_d sample_b_d swap_d fast_d done_d] cal_logic
+.model cal_logic d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/cal_fsm_cosim.vvp"] delay=200p"""
+
+# The sweep deck holds the logic at constant levels, because d_cosim does not
+# restart for a second analysis in one ngspice process. Its analog netlist and
+# seed equal the transient deck's, so it draws the same mismatch sample.
+HELD_LOGIC = """* Logic held low for the sweep
+vlogic_low logic_low 0 0
+aheld [logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low]
++ [code3_d code2_d code1_d code0_d sample_a_d sample_b_d swap_d fast_d done_d] to_logic"""
+
+TRANSIENT = """* Calibrate from power-up
+tran {step} {stop} 0 {step}
+let supply_power = -v(vdd)*i(vdd)
+wrdata tran.txt v(rfout) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) supply_power"""
 
 SWEEP = """alter vforce0 dc = {bit0}
 alter vforce1 dc = {bit1}
@@ -127,27 +135,32 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # Write the deck
-    deck = DECK.format(
+    # Write the transient and sweep decks from one netlist
+    common = dict(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
         vdd=vdd, half=0.5 * vdd, ramp=RAMP_S, emf=EMF_PEAK_V, freq=F_RF_HZ,
-        release=RESET_RELEASE_S, release_end=RESET_RELEASE_S + 100e-12, step=STEP_S, stop=STOP_S,
-        window_start=GAIN_WINDOW_S[0], window_stop=GAIN_WINDOW_S[1],
-        select="\n".join(SELECT.format(bit=bit) for bit in range(4)),
-        sweep="\n".join(SWEEP.format(code=code, freq=F_RF_HZ,
-                                      **{f"bit{bit}": vdd * ((code >> bit) & 1) for bit in range(4)})
-                         for code in CODES))
-    deck_path = os.path.join(folder, "calibrate.sp")
-    with open(deck_path, "w") as handle:
-        handle.write(deck)
+        release=RESET_RELEASE_S, release_end=RESET_RELEASE_S + 100e-12,
+        select="\n".join(SELECT.format(bit=bit) for bit in range(4)))
+    sweep = "\n".join([f"alter vsweep dc = {vdd}"] + [
+        SWEEP.format(code=code, freq=F_RF_HZ, **{f"bit{bit}": vdd * ((code >> bit) & 1) for bit in range(4)})
+        for code in CODES])
+    decks = [
+        ("calibrate", DECK.format(logic=LOGIC.format(root=ROOT), analysis=TRANSIENT.format(
+            step=STEP_S, stop=STOP_S), **common)),
+        ("sweep", DECK.format(logic=HELD_LOGIC, analysis=sweep, **common)),
+    ]
 
-    # Run ngspice on one thread
-    log(f"running {deck_path}")
-    with open(os.path.join(folder, "calibrate.log"), "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise rfmeas.MeasurementError(f"ngspice exited {result.returncode}, see calibrate.log")
+    # Run each deck in ngspice on one thread
+    for name, deck in decks:
+        deck_path = os.path.join(folder, f"{name}.sp")
+        with open(deck_path, "w") as handle:
+            handle.write(deck)
+        log(f"running {deck_path}")
+        with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise rfmeas.MeasurementError(f"ngspice exited {result.returncode}, see {name}.log")
 
     # Read the search result
     record = rfmeas.read_wrdata(os.path.join(folder, "tran.txt"))

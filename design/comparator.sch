@@ -298,3 +298,10 @@ C {capa.sym} 640 560 0 0 {name=C5 m=1 value=3f footprint=1206 device="ceramic ca
 C {lab_pin.sym} 640 530 0 0 {name=p209 lab=dec}
 C {lab_pin.sym} 640 590 0 0 {name=p210 lab=vss}
 T {each an estimated wire load} 200 620 0 0 0.2 0.2 {}
+T {swap inverter} 180 -460 0 0 0.2 0.2 {}
+T {clock inverter, drives tail and resets} 180 -160 0 0 0.2 0.2 {}
+T {20 uA tails mirrored from ib} 380 -140 0 0 0.2 0.2 {}
+T {8 um2: its offset is divided by the first stage gain} 1180 -210 0 0 0.2 0.2 {}
+T {strong tail, fast decision} 180 160 0 0 0.2 0.2 {}
+T {minimum resets on the outputs only} 1580 185 0 0 0.2 0.2 {}
+T {NOR latch, series PMOS four times the NMOS width} 1040 390 0 0 0.2 0.2 {}

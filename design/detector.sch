@@ -156,7 +156,8 @@ C {lab_pin.sym} 1060 -30 0 0 {name=p100 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1260 -60 0 0 {name=C5 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -90 0 0 {name=p101 lab=vb}
 C {lab_pin.sym} 1260 -30 0 0 {name=p102 lab=vss}
-T {1 pF holds} 1100 0 0 0 0.2 0.2 {}
+T {1 pF holds. Their level falls as the tone grows,
+by about 150 mV for a 60 mV tone at tt.} 1100 0 0 0 0.2 0.2 {}
 T {Estimated wire loads} 1500 -240 0 0 0.3 0.3 {}
 C {capa.sym} 1500 -140 0 0 {name=C6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1500 -170 0 0 {name=p103 lab=rfsense}

@@ -63,7 +63,7 @@ First review
        input, swap moves only at settle and compare swapped.
      - Bench ``detector`` on the real schedule, printing ``droop_mv`` over
        600 ns; the logic testbench checks that swap never moves on an edge
-       that opens a hold. The held difference moves by 0.03 mV over 600 ns at ss_hot (0.05 mV worst, ff_cold).
+       that opens a hold. The held difference moves by 0.03 mV over 600 ns at ss_hot (0.05 mV worst, ff_cold). The followers sit ahead of the swap pair, one per hold, because a follower after the swap lost 36 % of the held difference in the detector bench; the follower offset is then outside the two-decision check.
    * - 6
      - A single kick leaves net charge that drains through R_G, and the same
        tau leaves M1 unsettled for the first codes if rst_n rises early.
@@ -89,7 +89,7 @@ First review
      - Each calibrate run under 4 processor minutes, offset by a trim search
        in one deck, kick codes in one deck.
      - Processor time of every bench, read from ``report.json``, in the
-       README. One calibrate run takes 130 processor seconds at tt against the plan's 4 minutes; the whole spec check of ``signoff run`` took 810 s of wall time on 8 cores.
+       README. One calibrate run took 130 processor seconds at tt against the plan's 4 minutes, measured while the sweep still ran in the same deck as the transient; the whole spec check of ``signoff run`` took 810 s of wall time on 8 cores.
    * - 9
      - The kit's bond pad model for ngspice is empty, so no bench carried pad
        capacitance.

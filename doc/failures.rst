@@ -100,6 +100,66 @@ Best code applied with the vtune filters in
    After code 15 the best code was applied with fast low, so vtune settled
    through 40 kohm. Fix: fast is high for the first cycle after done.
 
+Detector and comparator
+-----------------------
+
+Follower after the swap lost the held difference
+   Even 12 fF of follower input after the swap pair (1/80 of a hold) shared
+   charge at every swap toggle, and 30 toggles in 600 ns lost about 36 % of
+   the held difference. Fix: one follower per hold, ahead of the swap. Droop
+   is now 0.03 to 0.05 mV over 600 ns, but the follower offset (about 0.7 mV
+   sigma) is no longer inside the two-decision check. This departs from the
+   plan, which put the followers after the swap.
+
+Detector settling tail
+   The cascode Cgs, the drain swing of the cancellation source and the
+   follower's kick through ib coupled into the gate-bias replica and left a
+   tail of about 10 ns. Fix: a separate cascode replica, a vss-gated cascode
+   on the cancellation source, a separate bias tree for the follower, and the
+   replica at 20 uA with a small capacitor.
+
+Detector saturated at ss_cold
+   The rhigh load (-2300 ppm/K) saturated the detector at ss_cold. Fix: an
+   rppd load.
+
+Comparator offset of 5.5 mV
+   A StrongARM with a large input pair kicked back through mismatched switch
+   resistance. Fix: two resistively loaded preamplifiers ahead of a small
+   StrongARM pair, 1.34 mV sigma over 30 samples at tt.
+
+Hysteresis of a few millivolts
+   The NAND latch loaded the StrongARM outputs differently with the stored
+   state. Fix: matched inverters and a NOR latch.
+
+Clock-synchronous wander in the detector bench
+   A 0.3 mV wander was numerical rectification of the tone with 10 to 20 ps
+   steps. Fix: the detector bench caps the step at 5 ps.
+
+Detector ripple above budget (open)
+   The ripple at the holds is 0.27 mV peak to peak at tt and 0.51 mV at
+   ff_cold against 0.2 mV.
+
+Whole circuit
+-------------
+
+Search kept code 0 at tt
+   The first calibration run chose code 0 while the AC sweep peaked at
+   code 15 (1.05 dB lost). The held detector voltage falls as the tone grows
+   (the square-law current flows in a load from vdd), while the logic keeps
+   the code whose hold the comparator finds larger. Fix: the holds enter the
+   comparator crossed in the top level, so dec = 1 means more power. The run
+   at tt then chose code 15 with no loss.
+
+Search stuck at the low-supply corners
+   With the first comparator the runs at ss_hot and ss_cold stopped at
+   code 8 or code 0 (up to 1.19 dB lost in one ss_cold mismatch sample). A
+   trace at ss_hot showed the second decision equal to the first whenever
+   swap rose at the start of compare swapped, so a new code never won once
+   hold B was the best. The swap switches were too small to settle the
+   comparator inputs within the 5 ns before the latch evaluates. Fix: swap
+   switches of 4 um (NMOS) and 8 um (PMOS); the plain ss_hot run then chose
+   code 15 with no loss.
+
 Benches
 -------
 
@@ -115,5 +175,14 @@ AC sweep of the calibration run at zero supply
 
 d_cosim after reset
    ``reset`` between the transient and the sweep restarts the circuit, and
-   d_cosim then reports no ports. Fix: the sweep alters the code sources and
-   runs without a reset, in the same sample.
+   d_cosim then reports no ports. The sweep then altered the code sources and
+   ran without a reset in the same process.
+
+Calibration run hung in the sweep
+   With the sweep in the same process, d_cosim printed "This VVP simulation
+   has already run and can not be reused" at each operating point, and one
+   run of 20 in a whole sign-off (tt) hung after code 7 until the 20 minute
+   time-out. Fix: the sweep runs as a second deck with the same netlist and
+   seed and the logic held at constant levels. Its S21 and S11 at tt sample 1
+   agreed with the single-process sweep to 9 digits, so it draws the same
+   mismatch sample.
