@@ -3,9 +3,8 @@ Design review
 
 The plan was reviewed before design work started. Each row below is a fault
 that the review showed with a failing case, the fix that the plan took, and
-the bench or run that covers it now. Figures are from schematic runs of
-``signoff sim signoff/listune.toml BENCH --corner CORNER --samples 0`` on the
-first cut, unless the row says otherwise. A finding whose run is not made yet
+the bench or run that covers it now. Figures are from the schematic, from the CI run of ``signoff run
+signoff/listune.toml`` on the first cut, unless the row says otherwise. A finding whose run is not made yet
 points at its row in ``signoff/pending``.
 
 First review
@@ -53,7 +52,7 @@ First review
      - blocks detector_margin
      - Input pair of 20 um2 or more; 1.6 mV budget referred to the holds.
      - Bench ``offset`` (30 samples), bench ``detector`` and the goal
-       ``detector_margin``. Offset sigma 1.43 mV at tt over 30 samples; the least detector step for 0.5 dB is 14.0 mV (ss_hot), so ``detector_margin`` is 9.8.
+       ``detector_margin``. Offset sigma 1.34 mV at tt over 30 samples; the least detector step for 0.5 dB is 13.95 mV (ss_hot), so ``detector_margin`` is 10.4.
    * - 5
      - Comparator input charge shared with the holds at each swap moves the
        best hold toward the new one; the hold opened on the edge that moved
@@ -63,7 +62,7 @@ First review
        input, swap moves only at settle and compare swapped.
      - Bench ``detector`` on the real schedule, printing ``droop_mv`` over
        600 ns; the logic testbench checks that swap never moves on an edge
-       that opens a hold. The held difference moves by 0.03 mV over 600 ns at ss_hot (0.05 mV worst, ff_cold). The followers sit ahead of the swap pair, one per hold, because a follower after the swap lost 36 % of the held difference in the detector bench; the follower offset is then outside the two-decision check.
+       that opens a hold. The held difference moves by 0.03 mV over 600 ns at ss_hot (0.05 mV worst, ff_cold), against 0.5 mV. The followers sit ahead of the swap pair, one per hold, because a follower after the swap lost 36 % of the held difference in the detector bench; the follower offset is then outside the two-decision check.
    * - 6
      - A single kick leaves net charge that drains through R_G, and the same
        tau leaves M1 unsettled for the first codes if rst_n rises early.
@@ -81,7 +80,7 @@ First review
      - 40 kohm, shorted by a switch while ``fast`` is high.
      - Bench ``dac`` prints ``settle_ns`` at the tuning gate nodes; bench
        ``detector`` prints ``settle_ns`` at the hold; bench ``noise`` runs
-       with the switch open. The vtune gate nodes do not settle to 1 % within the 40 ns of a code at any corner (``settle_ns`` = 40, the end of its window), which is open (pending row ``dac_settling``). The held detector output settles to 1 % in 11.9 ns at tt and in 16.4 ns at ff_cold, against 12 ns in the plan.
+       with the switch open. The vtune gate nodes do not settle to 1 % within the 40 ns of a code at any corner (``settle_ns`` = 40, the end of its window), which is open (pending row ``dac_settling``). The held detector output settles to 1 % in 8.6 ns at tt and 10.2 ns at ss_hot and ss_cold, against 12 ns in the plan.
    * - 8
      - 20 calibrate runs of 6 minutes fill 8 cores in three waves, and the
        offset, kick, two-tone and flow runs were left out.
@@ -89,7 +88,7 @@ First review
      - Each calibrate run under 4 processor minutes, offset by a trim search
        in one deck, kick codes in one deck.
      - Processor time of every bench, read from ``report.json``, in the
-       README. One calibrate run took 130 processor seconds at tt against the plan's 4 minutes, measured while the sweep still ran in the same deck as the transient; the whole spec check of ``signoff run`` took 810 s of wall time on 8 cores.
+       README. One calibrate run takes 118 processor seconds for the transient and 5 s for the sweep at tt, against the plan's 4 minutes; the whole spec check of ``signoff run`` took 632 s of wall time on 8 cores in the CI run.
    * - 9
      - The kit's bond pad model for ngspice is empty, so no bench carried pad
        capacitance.
