@@ -19,37 +19,6 @@ rfin -- pad -- L2 secondary (k = 0.6) --+       |
 
 You need the sign-off tool `signoff` (installed on the build machine) besides ngspice, xschem, Icarus Verilog and Yosys. The project is signed off only when the last line of `signoff run signoff/listune.toml` reads SIGNOFF PASS. Any other verdict, SIGNOFF OPEN included, means that rows are still open, and `signoff/pending` lists them.
 
-## Quick start
-
-Run the whole circuit through its own calibration at the typical corner:
-
-```
-make && signoff sim signoff/listune.toml calibrate --corner tt --samples 0
-```
-
-Run the tests (the logic testbench, its synthesis check and the measurement tests):
-
-```
-make test
-```
-
-`bash .ci/run` does what CI does: it installs what the tests import, builds everything from source, runs the tests, runs `signoff run signoff/listune.toml` whole and prints `signoff/pending`.
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| rfin | in | RF input, 50 ohm, through the pad |
-| rfout | out | RF output into 50 ohm |
-| vdd, vss | supply | 1.08 to 1.32 V |
-| ibias | in | 50 uA reference current into the pin |
-| clk | in | 100 MHz calibration clock |
-| rst_n | in | active-low reset; calibration starts when it rises |
-| done | out | high once the best code is applied |
-| code[3:0] | out | the applied tuning code |
-
-The analog top level is `design/listune.spice` (subcircuit `listune`) and the logic is `rtl/cal_fsm.sv`. In the analog netlist the logic-facing nets are b0 to b3 (the code), sample_a, sample_b, swap, fast, dec and the buffered clock, and the benches close the loop with the logic in ngspice's d_cosim.
-
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), from the run `signoff run signoff/listune.toml` on this revision (the CI run, `bash .ci/run`, in a clean clone; verdict SIGNOFF OPEN). The worst value is taken over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, over four seeded mismatch samples at each. The value at tt is listed too.
@@ -80,7 +49,7 @@ Other figures of the same run at tt: the search chose code 15, which is also the
 
 ### Processor time
 
-The sign-off report (`report.json`) gives the time of each check only: the spec check took 632 s of wall time on 8 cores in the CI run. The processor time of one run of each bench at tt was taken by running the deck that the sign-off tool wrote again under `/usr/bin/time`, with the tool's start-up file (one thread).
+The sign-off report (`report.json`) gives the time of each check only: the spec check took 632 s of wall time on 8 cores in the CI run. The processor time of one run of each bench at tt was taken by running the deck that the sign-off tool wrote again under `/usr/bin/time`, with the tool's start-up file (one thread). The calibrate decks are those of this revision; the other decks were timed from the first whole sign-off run, whose comparator had smaller swap switches and whose detector bench has been edited since.
 
 | Bench | Runs in a whole sign-off | Processor time of one run at tt |
 |---|---|---|
@@ -91,6 +60,39 @@ The sign-off report (`report.json`) gives the time of each check only: the spec 
 | detector | 4 | 153 s |
 | offset | 30 (mismatch at tt) | 17 s |
 
+The benches dac, bias and cosim (the tuning DAC's code table, the bias start-up and the d_cosim hookup with a fixed comparator pattern) carry no row, so `signoff run` does not run them. Run each with `signoff sim signoff/listune.toml BENCH --corner tt`.
+
+
+## Quick start
+
+Run the whole circuit through its own calibration at the typical corner:
+
+```
+make && signoff sim signoff/listune.toml calibrate --corner tt --samples 0
+```
+
+Run the tests (the logic testbench, its synthesis check and the measurement tests):
+
+```
+make test
+```
+
+`bash .ci/run` does what CI does: it installs what the tests import, builds everything from source, runs the tests, runs `signoff run signoff/listune.toml` whole and prints `signoff/pending`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfin | in | RF input, 50 ohm, through the pad |
+| rfout | out | RF output into 50 ohm |
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ibias | in | 50 uA reference current into the pin |
+| clk | in | 100 MHz calibration clock |
+| rst_n | in | active-low reset; calibration starts when it rises |
+| done | out | high once the best code is applied |
+| code[3:0] | out | the applied tuning code |
+
+The analog top level is `design/listune.spice` (subcircuit `listune`) and the logic is `rtl/cal_fsm.sv`. In the analog netlist the logic-facing nets are b0 to b3 (the code), sample_a, sample_b, swap, fast, dec and the buffered clock, and the benches close the loop with the logic in ngspice's d_cosim.
 
 ## Layout of the project
 
