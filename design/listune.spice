@@ -20,7 +20,8 @@ xdac b0 b1 b2 b3 vtune_p vtune_n ib_dac vdd vss tune_dac
 
 * Detector and comparator
 * The held voltage falls as the tone grows, so the holds enter the comparator
-* crossed and dec = 1 still means more power on the routed positive side.
+* crossed. dec = 1 then means that the hold routed to the positive side (A
+* while swap is low) saw more power, as the logic expects.
 xdet rfout sample_a sample_b va vb ib_det vdd vss detector
 xcmp vb va swap clk dec ib_cmp vdd vss comparator
 .ends listune
