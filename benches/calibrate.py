@@ -183,8 +183,8 @@ def main():
     s11 = []
     for code in CODES:
         table = rfmeas.read_wrdata(os.path.join(folder, f"ac_{code}.txt"))
-        s21.append(rfmeas._at_rf(table, "s21"))
-        s11.append(rfmeas._at_rf(table, "s11"))
+        s21.append(rfmeas.value_at_rf(table, "s21"))
+        s11.append(rfmeas.value_at_rf(table, "s11"))
     s21_db = rfmeas.db20(s21)
     s11_db = rfmeas.db20(s11)
 
@@ -199,7 +199,7 @@ def main():
         ("ac_gain_chosen_db", s21_db[chosen]),
     ]
     for name, value in figures:
-        print(rfmeas._format(name, value))
+        print(rfmeas.format_figure(name, value))
     return 0
 
 

@@ -455,7 +455,7 @@ def tone_amplitude(time, values, freq, start, stop):
 
 # Command line
 
-def _format(name, value):
+def format_figure(name, value):
     if isinstance(value, (int, np.integer)):
         return f"{name} = {int(value)}"
     return f"{name} = {float(value):.8g}"
@@ -474,7 +474,7 @@ def _folder(argument):
     return folder
 
 
-def _at_rf(data, name):
+def value_at_rf(data, name):
     return data.complex(name)[data.row_at(F_RF_HZ)]
 
 
@@ -505,13 +505,13 @@ def command_sparam(args):
 
         # Take the 2.44 GHz point
         point = read_wrdata(os.path.join(folder, f"sp244_{code}.txt"))
-        s11_rf.append(_at_rf(point, "S_1_1"))
-        s21_rf.append(_at_rf(point, "S_2_1"))
+        s11_rf.append(value_at_rf(point, "S_1_1"))
+        s21_rf.append(value_at_rf(point, "S_2_1"))
         if s11_rf[-1] == 0 or s21_rf[-1] == 0 or s11_rf[-1] == 1:
             raise MeasurementError(f"{point.path}: S11 or S21 at 2.44 GHz has no value in dB or ohms")
 
         ratio = read_wrdata(os.path.join(folder, f"beta_{code}.txt"))
-        beta_rf.append(_at_rf(ratio, "beta"))
+        beta_rf.append(value_at_rf(ratio, "beta"))
 
     _progress(f"sparam: {len(CODES)} codes read from {folder}")
     s11_rf = np.array(s11_rf)
@@ -571,7 +571,7 @@ def command_noise(args):
 
         gain = read_wrdata(os.path.join(folder, f"gain_{code}.txt"))
         try:
-            s21_db.append(float(db20(_at_rf(gain, "s21"))))
+            s21_db.append(float(db20(value_at_rf(gain, "s21"))))
         except MeasurementError as error:
             raise MeasurementError(f"{gain.path}: {error}") from None
 
@@ -691,7 +691,7 @@ def main(argv=None):
 
     # Print only after every figure is known, so a failed run leaves none behind
     for name, value in figures:
-        print(_format(name, value))
+        print(format_figure(name, value))
     return 0
 
 
