@@ -51,22 +51,22 @@ C {lab_pin.sym} 260 370 0 0 {name=l13 lab=src}
 C {lab_pin.sym} 260 340 0 0 {name=l14 lab=vss}
 
 T {M2 cascode} 400 220 0 0 0.25 0.25 {}
-T {same width, gate on vdd} 400 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 340 0 0 {name=M2 l=0.13u w=440u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {220 um, gate on vdd: a higher Vgs lifts the drain's saturation edge by little, and less casc capacitance} 400 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 340 0 0 {name=M2 l=0.13u w=220u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 310 0 0 {name=l15 lab=drain}
 C {lab_pin.sym} 420 340 0 0 {name=l16 lab=vdd}
 C {lab_pin.sym} 460 370 0 0 {name=l17 lab=casc}
 C {lab_pin.sym} 460 340 0 0 {name=l18 lab=vss}
 
 T {output tank} 600 220 0 0 0.25 0.25 {}
-T {tunes Lload to 2.44 GHz} 600 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 340 0 0 {name=C3 model=cap_cmim w=20.9e-6 l=20.9e-6 m=1 spiceprefix=X}
+T {with the tap's share, tunes Lload to 2.44 GHz} 600 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 340 0 0 {name=C3 model=cap_cmim w=16.8e-6 l=16.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 310 0 0 {name=l19 lab=drain}
 C {lab_pin.sym} 640 370 0 0 {name=l20 lab=vss}
 
 T {output tap} 800 220 0 0 0.25 0.25 {}
-T {steps 50 ohm up to the tank} 800 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 340 0 0 {name=C4 model=cap_cmim w=17.3e-6 l=17.3e-6 m=1 spiceprefix=X}
+T {steps 50 ohm up to about 160 ohm, so the drain swing at -25 dBm a tone keeps M2 saturated} 800 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 340 0 0 {name=C4 model=cap_cmim w=25.6e-6 l=25.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 310 0 0 {name=l21 lab=drain}
 C {lab_pin.sym} 840 370 0 0 {name=l22 lab=rfout}
 
