@@ -21,6 +21,8 @@ module cal_fsm (
     } phase_t;
 
     phase_t     phase;
+    logic [1:0] reset_sync;
+    logic       reset_n;
     logic       running;
     logic       first_decision;
     logic       best_in_a;
@@ -37,16 +39,27 @@ module cal_fsm (
         next_best_code = wins ? code : best_code;
     end
 
+    // Synchronise the reset release
+    // rst_n clears both flops at once, but only the second one's output
+    // releases the search, so every flop below leaves reset on one edge.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Both holds track the detector while reset is asserted
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             phase          <= SETTLE;
             running        <= 1'b0;
             first_decision <= 1'b0;
             best_in_a      <= 1'b0;
             best_code      <= 4'd0;
             code           <= 4'd0;
-            sample_a       <= 1'b0;
-            sample_b       <= 1'b0;
+            sample_a       <= 1'b1;
+            sample_b       <= 1'b1;
             swap           <= 1'b0;
             fast           <= 1'b0;
             done           <= 1'b0;

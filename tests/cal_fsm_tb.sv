@@ -4,7 +4,9 @@
 module cal_fsm_tb;
 
     localparam real PERIOD = 10.0;
-    localparam real DONE_LIMIT_NS = 650.0;
+    localparam real DONE_LIMIT_NS = 680.0;
+    localparam real DONE_EARLIEST_NS = 660.0;
+    localparam int  SYNC_CYCLES = 2;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -61,8 +63,17 @@ module cal_fsm_tb;
     endfunction
 
     function automatic bit outputs_in_reset();
-        return code == 4'd0 && !sample_a && !sample_b && !swap && !fast && !done;
+        return code == 4'd0 && sample_a && sample_b && !swap && !fast && !done;
     endfunction
+
+    // Count any unknown output once the first reset is asserted
+    bit reset_seen = 1'b0;
+    int unknown_changes = 0;
+    always @(code, sample_a, sample_b, swap, fast, done)
+        if (reset_seen && !outputs_known()) begin
+            unknown_changes++;
+            $display("  unknown output at %0.3f ns", $realtime);
+        end
 
     // Reference search with the same comparator rule
     function automatic int expected_code();
@@ -108,6 +119,13 @@ module cal_fsm_tb;
         #(release_phase);
         rst_n = 1'b1;
         released_at = $realtime;
+
+        // Stay in reset through the synchroniser
+        repeat (SYNC_CYCLES) begin
+            @(posedge clk);
+            #0.01;
+            if (!outputs_known() || !outputs_in_reset()) sequence_errors++;
+        end
 
         best_in_a     = 1'b0;
         winner        = 0;
@@ -171,8 +189,8 @@ module cal_fsm_tb;
         done_at = $realtime - 1.0;
         check(done === 1'b1, {name, ": done after 64 cycles"});
         $display("  done %0.1f ns after reset release", done_at - released_at);
-        check(done_at - released_at <= DONE_LIMIT_NS && done_at - released_at > 640.0,
-              {name, ": done timing"});
+        check(done_at - released_at <= DONE_LIMIT_NS && done_at - released_at > DONE_EARLIEST_NS,
+              $sformatf("%s: done timing, release %0.2f ns after a rising edge", name, release_phase));
         check(code === expected[3:0] && winner == expected, $sformatf("%s: chosen code %0d", name, code));
         check(!sample_a && !sample_b && fast, {name, ": no hold tracks and fast settles the best code"});
         if (!outputs_known()) unknown_errors++;
@@ -209,12 +227,21 @@ module cal_fsm_tb;
     endtask
 
     integer seed = 11;
+    real RELEASE_PHASES [] = '{0.05, 0.1, 1.0, 2.5, 4.95, 5.0, 5.05, 7.5, 9.0, 9.9, 9.95};
 
     initial begin
         // Assert reset from power-up, before any clock edge
         #0.1 rst_n = 1'b0;
         #0.4;
         check(outputs_known() && outputs_in_reset(), "outputs at time zero under reset");
+        reset_seen = 1'b1;
+
+        // Release at points across one clock period, 50 ps from either edge included
+        set_peak(7, 12e-3);
+        offset = 1.6e-3;
+        foreach (RELEASE_PHASES[index])
+            run_case($sformatf("release %0.2f ns after a rising edge", RELEASE_PHASES[index]), 7,
+                     RELEASE_PHASES[index], -1);
 
         // Peak inside the range with both offset signs
         set_peak(9, 12e-3);
@@ -269,6 +296,8 @@ module cal_fsm_tb;
             run_case($sformatf("random %0d", trial), expected_code(), 0.5 + (trial % 9), -1);
         end
 
+        check(unknown_changes == 0, $sformatf("no unknown output after the first reset (%0d changes)",
+                                              unknown_changes));
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end
