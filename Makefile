@@ -1,5 +1,11 @@
 # listune build
 
+ifeq ($(strip $(PDK_ROOT)),)
+ifneq ($(MAKECMDGOALS),clean)
+$(error PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2)
+endif
+endif
+
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core tune_gm tune_dac detector comparator bias
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
@@ -12,10 +18,14 @@ include rtl/rtl.mk
 
 netlist: $(NETLISTS)
 
+XSCHEM_HOME := $(CURDIR)/build/home
+
 # Netlist a leaf cell as a subcircuit
+# xschem keeps its state under HOME and can exit 1 with no netlist when
+# HOME/.xschem is missing, so each call gets its own HOME under build/.
 build/spice/%.spice: design/%.sch
-	@mkdir -p build/spice $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/spice $<
+	@mkdir -p build/spice $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/spice $<
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
