@@ -163,6 +163,19 @@ def test_reader_rejects_missing_row_at_frequency():
     assert rfmeas.read_wrdata(CASES / "atten_sp244.txt").row_at(F_RF) == 0
 
 
+def test_row_at_takes_only_the_exact_frequency(tmp_path):
+    # A row 3 ppm away must never stand in for 2.44 GHz
+    near = F_RF * (1 - 3e-6)
+    path = tmp_path / "near.txt"
+    write_wrdata(path, "frequency", [near, F_RF, F_RF * (1 + 3e-6)], [("s21", [1.0, 2.0, 3.0])])
+    data = rfmeas.read_wrdata(path)
+    assert data.row_at(F_RF) == 1
+    assert data.real("s21")[data.row_at(F_RF)] == 2.0
+    write_wrdata(path, "frequency", [near, F_RF * (1 + 3e-6)], [("s21", [1.0, 3.0])])
+    with pytest.raises(MeasurementError, match="no row at"):
+        rfmeas.read_wrdata(path).row_at(F_RF)
+
+
 # Two-port figures
 
 def test_rollett_matched_attenuator():
@@ -244,13 +257,6 @@ def test_noise_share():
         rfmeas.noise_share(0.0, 0.0)
 
 
-def test_group_noise():
-    contributions = {"xtune.m1": 1e-18, "xtune.m2": 3e-18, "xlna.m1": 6e-18}
-    assert rfmeas.group_noise(contributions, ["xtune.m1", "xtune.m2"]) == pytest.approx(4e-18)
-    with pytest.raises(MeasurementError, match="xtune.m3"):
-        rfmeas.group_noise(contributions, ["xtune.m3"])
-
-
 # Code selection
 
 def test_codes_near_peak():
@@ -316,6 +322,18 @@ def test_ring_ratio_from_ngspice():
     response = np.abs(np.exp(-alpha * time) * (np.cos(omega * time) - alpha / omega * np.sin(omega * time)))
     expected = response[time >= 25e-9].max() / response[time <= 5e-9].max()
     assert ratio == pytest.approx(expected, rel=0.01)
+
+
+def test_ring_ratio_windows():
+    # A slow first peak at 4 ns, a spike at 7 ns outside the early window, a
+    # bump at 20 ns ahead of the late window, and a late peak at 27 ns
+    time = np.arange(0, 34e-9, 10e-12)
+    after = time - 2e-9
+    values = (0.5 + 0.1 * np.clip(1 - np.abs(after - 4e-9) / 1e-9, 0, None)
+              + 0.3 * np.clip(1 - np.abs(after - 7e-9) / 0.5e-9, 0, None)
+              + 0.05 * np.clip(1 - np.abs(after - 20e-9) / 0.5e-9, 0, None)
+              + 0.01 * np.clip(1 - np.abs(after - 27e-9) / 0.5e-9, 0, None))
+    assert rfmeas.ring_ratio(time, values, 2e-9) == pytest.approx(0.1, rel=1e-6)
 
 
 def test_ring_ratio_rejects_bad_records():
@@ -462,6 +480,19 @@ def test_cli_sparam_fails_loudly(tmp_path, damage):
     result, figures = run_tool("sparam", tmp_path)
     assert result.returncode != 0
     assert culprit in result.stderr
+    assert not figures
+
+
+def test_cli_sparam_fails_on_undefined_k(tmp_path):
+    # S11 = 1 with no transmission leaves K at 0/0 at 20 GHz of code 6
+    sparam_folder(tmp_path, range(16))
+    zero = np.zeros(3, complex)
+    write_wrdata(tmp_path / "sp_6.txt", "frequency", [0.1e9, F_RF, 20e9],
+                 [("S_1_1", np.array([0, 0, 1], complex)), ("S_2_1", np.array([0.5, 0.5, 0], complex)),
+                  ("S_1_2", np.array([0.5, 0.5, 0], complex)), ("S_2_2", zero)])
+    result, figures = run_tool("sparam", tmp_path)
+    assert result.returncode != 0
+    assert "sp_6.txt" in result.stderr and "undefined" in result.stderr
     assert not figures
 
 
@@ -621,6 +652,19 @@ def test_crossing_time_rising_and_falling():
     assert rfmeas.crossing_time(time, values, 0.6) == pytest.approx(0.6e-9)
     assert rfmeas.crossing_time(time, values, 0.6, rising=False) == pytest.approx(2.6e-9)
     assert rfmeas.crossing_time(time, values, 0.1, rising=False, after=2.5e-9) == pytest.approx(3.5e-9)
+
+
+def test_crossing_time_honours_after():
+    time = np.arange(7) * 1e-9
+    values = np.array([0.0, 1.0, 0.0, 0.0, 1.0, 1.0, 0.0])
+    assert rfmeas.crossing_time(time, values, 0.5) == pytest.approx(0.5e-9)
+    assert rfmeas.crossing_time(time, values, 0.5, after=2e-9) == pytest.approx(3.5e-9)
+    assert rfmeas.crossing_time(time, values, 0.5, rising=False) == pytest.approx(1.5e-9)
+    assert rfmeas.crossing_time(time, values, 0.5, rising=False, after=1.6e-9) == pytest.approx(5.5e-9)
+
+    # A crossing before after, inside a step that ends after it, does not count
+    with pytest.raises(MeasurementError, match="after"):
+        rfmeas.crossing_time(time, values, 0.5, after=3.6e-9)
 
 
 def test_crossing_time_rejects_missing_edge():

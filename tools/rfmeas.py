@@ -249,14 +249,6 @@ def noise_share(group, total):
     return share
 
 
-def group_noise(contributions, devices):
-    """Sum of the named devices' output noise densities."""
-    missing = [name for name in devices if name not in contributions]
-    if missing:
-        raise MeasurementError(f"no noise contribution for {', '.join(missing)}")
-    return sum(np.asarray(contributions[name], dtype=float) for name in devices)
-
-
 # Code selection
 
 def codes_near_peak(gain_db, window=WINDOW_DB):
@@ -339,14 +331,13 @@ def crossing_time(time, values, level, rising=True, after=None):
         edges = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         edges = np.nonzero(above[:-1] & ~above[1:])[0]
-    edges = edges[time[edges + 1] > start]
-    if edges.size == 0:
+    crossings = time[edges] + (level - values[edges]) * (time[edges + 1] - time[edges]) / (
+        values[edges + 1] - values[edges])
+    crossings = crossings[crossings >= start] if after is None else crossings[crossings > start]
+    if crossings.size == 0:
         direction = "rising" if rising else "falling"
         raise MeasurementError(f"crossing: no {direction} crossing of {level:.6g} after {start:.6g} s")
-    index = edges[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = values[index], values[index + 1]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return float(crossings[0])
 
 
 def window_mean(time, values, start, stop):
