@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Whole-circuit calibration run"""
 
+import math
 import os
+import re
 import subprocess
 import sys
 
@@ -11,21 +13,28 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import rfmeas  # noqa: E402
+from rfmeas import MeasurementError  # noqa: E402
 
 F_RF_HZ = 2.44e9
 EMF_PEAK_V = 0.02          # -30 dBm available from 50 ohm
 RAMP_S = 20e-9
 RESET_RELEASE_S = 200e-9   # gate bias tau is 8 kohm * 3.8 pF = 30 ns, so 5 tau after the ramp
-STOP_S = 900e-9
+STOP_S = 920e-9
 GAIN_WINDOW_S = (20e-9, 40e-9)
 STEP_S = 20e-12
 CODES = range(16)
+FINE_START_HZ = 2.0e9
+FINE_STOP_HZ = 3.0e9
+FINE_POINTS = 201          # 5 MHz steps
+LOGIC_MARGIN = 0.25        # a bit within this fraction of vdd of half supply is undefined
+SPICE_VALUE = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(f|p|n|u)?$")
 
 DECK = """listune calibration run
 .include {header}
 .include {netlist}
 .include {root}/design/coils.spice
 .include {root}/design/listune.spice
+.include {root}/benches/logic_levels.inc
 * Trapezoidal integration, because gear damped the tone by 0.4 dB at a 20 ps step
 .options method=trap reltol=1e-3
 
@@ -40,45 +49,11 @@ rsrc emf rfin 50
 cpad rfin 0 100f
 rload rfout 0 50
 
-* Clock and reset through kit buffers
-vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-xclk clk clk_src vdd vss sg13g2_buf_2
-vrst rst_src 0 pwl(0 0 {release} 0 {release_end} {vdd})
-xrst rst_n rst_src vdd vss sg13g2_buf_2
-
-* Logic inputs, both thresholds at half supply
-ain [clk rst_n dec] [clk_d rst_n_d dec_d] to_logic
-.model to_logic adc_bridge(in_low={half} in_high={half} rise_delay=10p fall_delay=10p)
-xdecload dec_load dec vdd vss sg13g2_buf_2
+* M1 gate capacitance offset for the gate-capacitance crossing, none by default
+.param gate_cap_delta={gate_cap_delta}
+cgate_cross xdut.sense vss {{gate_cap_delta}}
 
 {logic}
-
-* Bench code select for the AC sweep, transparent while sweep is 0
-vsweep sweep_a 0 0
-vforce0 force0_a 0 0
-vforce1 force1_a 0 0
-vforce2 force2_a 0 0
-vforce3 force3_a 0 0
-aforce [sweep_a force3_a force2_a force1_a force0_a] [sweep_d force3_d force2_d force1_d force0_d] to_logic
-ankeep sweep_d keep_d not_gate
-.model not_gate d_inverter(rise_delay=1p fall_delay=1p)
-.model and_gate d_and(rise_delay=1p fall_delay=1p)
-.model or_gate d_or(rise_delay=1p fall_delay=1p)
-{select}
-
-* Logic outputs through dac_bridge and kit buffers
-aout [code3_m code2_m code1_m code0_m sample_a_d sample_b_d swap_d fast_d done_d]
-+ [code3_l code2_l code1_l code0_l sample_a_l sample_b_l swap_l fast_l done_l] from_logic
-.model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=100p t_fall=100p)
-xb3 b3 code3_l vdd vss sg13g2_buf_2
-xb2 b2 code2_l vdd vss sg13g2_buf_2
-xb1 b1 code1_l vdd vss sg13g2_buf_2
-xb0 b0 code0_l vdd vss sg13g2_buf_2
-xbsa sample_a sample_a_l vdd vss sg13g2_buf_2
-xbsb sample_b sample_b_l vdd vss sg13g2_buf_2
-xbsw swap swap_l vdd vss sg13g2_buf_2
-xbf fast fast_l vdd vss sg13g2_buf_2
-xbd done done_l vdd vss sg13g2_buf_2
 cdone done 0 20f
 
 xdut rfin rfout vdd vss ibias clk b0 b1 b2 b3 sample_a sample_b swap fast dec listune
@@ -94,89 +69,201 @@ set wr_vecnames
 .end
 """
 
-LOGIC = """* Calibration logic in Icarus
+LOGIC = """* Clock and reset into the kit buffers
+vclk clk_l 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+vrst rst_l 0 pwl(0 0 {release} 0 {release_end} {vdd})
+
+* Logic inputs, both thresholds at half supply
+ain [clk rst_n dec] [clk_d rst_n_d dec_d] to_logic
+.model to_logic adc_bridge(in_low={half} in_high={half} rise_delay=10p fall_delay=10p)
+
+* Calibration logic in Icarus
 acal [clk_d rst_n_d dec_d]
 + [code3_d code2_d code1_d code0_d sample_a_d sample_b_d swap_d fast_d done_d] cal_logic
-.model cal_logic d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/cal_fsm_cosim.vvp"] delay=200p"""
+.model cal_logic d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/cal_fsm_cosim.vvp"] delay=200p
+
+* Logic outputs into the kit buffers
+aout [code3_d code2_d code1_d code0_d sample_a_d sample_b_d swap_d fast_d done_d]
++ [code3_l code2_l code1_l code0_l sample_a_l sample_b_l swap_l fast_l done_l] from_logic
+.model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=100p t_fall=100p)"""
 
 # The sweep deck holds the logic at constant levels, because d_cosim does not
 # restart for a second analysis in one ngspice process. Its analog netlist and
 # seed equal the transient deck's, so it draws the same mismatch sample.
-HELD_LOGIC = """* Logic held low for the sweep
-vlogic_low logic_low 0 0
-aheld [logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low]
-+ [code3_d code2_d code1_d code0_d sample_a_d sample_b_d swap_d fast_d done_d] to_logic"""
+HELD_LOGIC = """* Logic held, code set by alter
+vcode0 code0_l 0 0
+vcode1 code1_l 0 0
+vcode2 code2_l 0 0
+vcode3 code3_l 0 0
+vclk clk_l 0 0
+vrst rst_l 0 0
+vsample_a sample_a_l 0 0
+vsample_b sample_b_l 0 0
+vswap swap_l 0 0
+vfast fast_l 0 0
+vdone done_l 0 0"""
 
 TRANSIENT = """* Calibrate from power-up
 tran {step} {stop} 0 {step}
-let supply_power = -v(vdd)*i(vdd)
-wrdata tran.txt v(rfout) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) supply_power"""
+let supply_voltage = v(vdd)
+let supply_current = i(vdd)
+wrdata tran.txt v(rfout) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) supply_voltage supply_current"""
 
-SWEEP = """alter vforce0 dc = {bit0}
-alter vforce1 dc = {bit1}
-alter vforce2 dc = {bit2}
-alter vforce3 dc = {bit3}
+SET_CODE = """alter vcode0 dc = {bit0}
+alter vcode1 dc = {bit1}
+alter vcode2 dc = {bit2}
+alter vcode3 dc = {bit3}"""
+
+SWEEP = """{set_code}
 ac lin 1 {freq} {freq}
 let s21 = 2*v(rfout)/v(emf)
 let s11 = (2*v(rfin) - v(emf))/v(emf)
 wrdata ac_{code}.txt s21 s11
 destroy all"""
 
-SELECT = """a_keep{bit} [code{bit}_d keep_d] code{bit}_k and_gate
-a_force{bit} [force{bit}_d sweep_d] code{bit}_f and_gate
-a_pick{bit} [code{bit}_k code{bit}_f] code{bit}_m or_gate"""
+FINE = """* Find the least S11 at the chosen code
+{set_code}
+ac lin {points} {start} {stop}
+let s11 = (2*v(rfin) - v(emf))/v(emf)
+wrdata fine.txt s11
+destroy all"""
 
 
 def log(message):
     print(f"calibrate: {message}", file=sys.stderr, flush=True)
 
 
+# Figures
+
+def tone_gain_db(time, values, start, stop, emf_peak=EMF_PEAK_V, freq=F_RF_HZ):
+    """Gain from the source EMF to rfout, where a matched source gives half its EMF."""
+    amplitude = rfmeas.tone_amplitude(time, values, freq, start, stop)
+    if amplitude <= 0:
+        raise MeasurementError("gain: no tone at the output")
+    return float(20 * np.log10(2 * amplitude / emf_peak))
+
+
+def code_from_levels(levels, vdd):
+    """Tuning code from the voltages of b0, b1, b2 and b3, in that order."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (4,):
+        raise MeasurementError(f"code: {levels.size} bit levels, 4 were expected")
+    if not np.all(np.isfinite(levels)):
+        raise MeasurementError("code: a bit level is not finite")
+    for bit, level in enumerate(levels):
+        if abs(level - 0.5 * vdd) < LOGIC_MARGIN * vdd:
+            raise MeasurementError(f"code: b{bit} at {level:.3g} V is neither low nor high")
+    return int(sum(1 << bit for bit, level in enumerate(levels) if level > 0.5 * vdd))
+
+
+def code_at(time, bits, at, vdd):
+    """Code held on b0 to b3 at the last point no later than at."""
+    time = np.asarray(time, dtype=float)
+    before = np.nonzero(time <= at)[0]
+    if before.size == 0:
+        raise MeasurementError(f"code: no point at or before {at:.6g} s")
+    return code_from_levels([np.asarray(bit)[before[-1]] for bit in bits], vdd)
+
+
+def search_times(time, rst_n, done, vdd):
+    """Reset release and the first rise of done after it, both at half supply."""
+    release = rfmeas.crossing_time(time, rst_n, 0.5 * vdd)
+    finish = rfmeas.crossing_time(time, done, 0.5 * vdd, after=release)
+    return release, finish
+
+
+def supply_power_w(time, voltage, current, start, stop):
+    """Mean power delivered by the supply source over the window."""
+    # ngspice gives a source's current from its positive node through the
+    # source, so a supply that delivers power carries a negative current.
+    power = rfmeas.window_mean(time, -np.asarray(voltage) * np.asarray(current), start, stop)
+    if power <= 0:
+        raise MeasurementError(f"power: {power:.4g} W is not delivered by the supply")
+    return power
+
+
+def least_s11_frequency(frequency, s11):
+    """Frequency of the least abs(S11) in a rising sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(s11))
+    if frequency.size < 3 or frequency.shape != magnitude.shape:
+        raise MeasurementError("S11 sweep: fewer than 3 points, or frequency and S11 differ in length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
+        raise MeasurementError("S11 sweep: not finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("S11 sweep: frequency does not rise")
+    index = int(np.argmin(magnitude))
+    if index in (0, frequency.size - 1):
+        log(f"least S11 at the sweep's end, {frequency[index] / 1e9:.3f} GHz")
+    return float(frequency[index])
+
+
+def band_centre_pct(frequency, target=F_RF_HZ):
+    return 100 * abs(frequency - target) / target
+
+
+# Decks
+
+def gate_cap_delta():
+    value = os.environ.get("SIGNOFF_GATE_CAP_DELTA", os.environ.get("SIGNOFF_gate_cap_delta", "0"))
+    if not SPICE_VALUE.match(value.strip()):
+        raise MeasurementError(f"gate_cap_delta '{value}' is not a capacitance")
+    return value.strip()
+
+
+def write_deck(folder, name, text):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def run_deck(folder, name, text):
+    path = write_deck(folder, name, text)
+    log(f"running {path}")
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited {result.returncode}, see {name}.log")
+
+
+def set_code(code, vdd):
+    return SET_CODE.format(**{f"bit{bit}": vdd * ((code >> bit) & 1) for bit in range(4)})
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-
-    # Write the transient and sweep decks from one netlist
     common = dict(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        vdd=vdd, half=0.5 * vdd, ramp=RAMP_S, emf=EMF_PEAK_V, freq=F_RF_HZ,
-        release=RESET_RELEASE_S, release_end=RESET_RELEASE_S + 100e-12,
-        select="\n".join(SELECT.format(bit=bit) for bit in range(4)))
-    sweep = "\n".join([f"alter vsweep dc = {vdd}"] + [
-        SWEEP.format(code=code, freq=F_RF_HZ, **{f"bit{bit}": vdd * ((code >> bit) & 1) for bit in range(4)})
-        for code in CODES])
-    decks = [
-        ("calibrate", DECK.format(logic=LOGIC.format(root=ROOT), analysis=TRANSIENT.format(
-            step=STEP_S, stop=STOP_S), **common)),
-        ("sweep", DECK.format(logic=HELD_LOGIC, analysis=sweep, **common)),
-    ]
+        vdd=vdd, ramp=RAMP_S, emf=EMF_PEAK_V, freq=F_RF_HZ, gate_cap_delta=gate_cap_delta())
+    if common["gate_cap_delta"] != "0":
+        log(f"M1 gate capacitance offset {common['gate_cap_delta']}F")
 
-    # Run each deck in ngspice on one thread
-    for name, deck in decks:
-        deck_path = os.path.join(folder, f"{name}.sp")
-        with open(deck_path, "w") as handle:
-            handle.write(deck)
-        log(f"running {deck_path}")
-        with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise rfmeas.MeasurementError(f"ngspice exited {result.returncode}, see {name}.log")
+    # Calibrate in the transient
+    logic = LOGIC.format(vdd=vdd, half=0.5 * vdd, root=ROOT, release=RESET_RELEASE_S,
+                         release_end=RESET_RELEASE_S + 100e-12)
+    run_deck(folder, "calibrate", DECK.format(
+        logic=logic, analysis=TRANSIENT.format(step=STEP_S, stop=STOP_S), **common))
 
     # Read the search result
     record = rfmeas.read_wrdata(os.path.join(folder, "tran.txt"))
     time = record.scale
-    half = 0.5 * vdd
-    t_release = rfmeas.crossing_time(time, record.real("v(rst_n)"), half)
-    t_done = rfmeas.crossing_time(time, record.real("v(done)"), half, after=t_release)
-    start, stop = t_done + GAIN_WINDOW_S[0], t_done + GAIN_WINDOW_S[1]
-    at_stop = time <= stop
-    chosen = sum(1 << bit for bit in range(4) if record.real(f"v(b{bit})")[at_stop][-1] > half)
-    log(f"done at {t_done * 1e9:.1f} ns, code {chosen}")
+    release, finish = search_times(time, record.real("v(rst_n)"), record.real("v(done)"), vdd)
+    start, stop = finish + GAIN_WINDOW_S[0], finish + GAIN_WINDOW_S[1]
+    chosen = code_at(time, [record.real(f"v(b{bit})") for bit in range(4)], stop, vdd)
+    log(f"done at {finish * 1e9:.1f} ns, code {chosen}")
 
     # Measure the calibrated gain of the tone and the supply power
-    amplitude = rfmeas.tone_amplitude(time, record.real("v(rfout)"), F_RF_HZ, start, stop)
-    cal_gain_db = 20 * np.log10(2 * amplitude / EMF_PEAK_V)
-    power_w = rfmeas.window_mean(time, record.real("supply_power"), start, stop)
+    cal_gain_db = tone_gain_db(time, record.real("v(rfout)"), start, stop)
+    power_w = supply_power_w(time, record.real("supply_voltage"), record.real("supply_current"),
+                             start, stop)
+
+    # Sweep every code, then the chosen code finely
+    sweep = [SWEEP.format(set_code=set_code(code, vdd), freq=F_RF_HZ, code=code) for code in CODES]
+    sweep.append(FINE.format(set_code=set_code(chosen, vdd), points=FINE_POINTS,
+                             start=FINE_START_HZ, stop=FINE_STOP_HZ))
+    run_deck(folder, "sweep", DECK.format(logic=HELD_LOGIC, analysis="\n".join(sweep), **common))
 
     # Compare with the AC sweep
     s21 = []
@@ -188,17 +275,30 @@ def main():
     s21_db = rfmeas.db20(s21)
     s11_db = rfmeas.db20(s11)
 
+    # Take the band centre at the chosen code
+    fine = rfmeas.read_wrdata(os.path.join(folder, "fine.txt"))
+    if fine.rows != FINE_POINTS:
+        raise MeasurementError(f"{fine.path}: {fine.rows} points, {FINE_POINTS} were expected")
+    try:
+        f_least = least_s11_frequency(fine.scale, fine.complex("s11"))
+    except MeasurementError as error:
+        raise MeasurementError(f"{fine.path}: {error}") from None
+
     figures = [
         ("cal_gain_db", cal_gain_db),
-        ("done_ns", (t_done - t_release) * 1e9),
+        ("done_ns", (finish - release) * 1e9),
         ("gain_loss_db", rfmeas.gain_loss(s21_db, chosen)),
         ("power_mw", power_w * 1e3),
         ("chosen_code", chosen),
         ("ac_peak_code", rfmeas.peak_code(s21_db)),
         ("least_s11_code", rfmeas.least_code(s11_db)),
         ("ac_gain_chosen_db", s21_db[chosen]),
+        ("band_centre_pct", band_centre_pct(f_least)),
+        ("band_centre_ghz", f_least / 1e9),
     ]
     for name, value in figures:
+        if isinstance(value, float) and not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
         print(rfmeas.format_figure(name, value))
     return 0
 
@@ -206,6 +306,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (rfmeas.MeasurementError, KeyError, OSError) as error:
+    except (MeasurementError, KeyError, OSError) as error:
         print(f"calibrate: error: {error}", file=sys.stderr)
         sys.exit(1)
