@@ -100,6 +100,24 @@ Best code applied with the vtune filters in
    After code 15 the best code was applied with fast low, so vtune settled
    through 40 kohm. Fix: fast is high for the first cycle after done.
 
+Stale hold and an unsynchronised reset release
+   Every flop left reset asynchronously, and both holds were open only after
+   the first clock edge, so they sat at 68 mV at release against about
+   405 mV tracked. A release inside the recovery window could commit code 0
+   on the untracked hold, which no later code beats (1.05 dB lost at tt in
+   the review of the first cut). Fix: a two-flop synchroniser releases every
+   flop on one edge, and both holds track while reset is asserted. The
+   testbench releases reset at eleven points of the clock period, from 50 ps
+   after a rising edge to 50 ps before the next, and done rises 660 to
+   670 ns after the release.
+
+Band centre at code 15 (open)
+   The calibrate run at tt (schematic, no mismatch) chose code 15, the AC
+   peak, whose least S11 lies at 2.62 GHz, 7.38 % from 2.44 GHz against the
+   5 % of the band_centre row. The least-S11 code at 2.44 GHz is code 0.
+   The gain follows the phase of beta rather than the resonance (see Phase
+   of beta under Tuning transconductor), so the logic cannot mend it.
+
 Detector and comparator
 -----------------------
 
@@ -162,6 +180,24 @@ Search stuck at the low-supply corners
 
 Benches
 -------
+
+Stability sweep below the rows' band
+   A decade sweep in the sp analysis does not end on its stop frequency
+   (``sp dec 40 0.1G 20G`` stops at 19.95 GHz), so the sweep had started at
+   94.6 MHz to land a point on 20 GHz, and the greatest abs(Delta) sat below
+   0.1 GHz. Fix: ``sp lin 200 0.1G 20G``, 100 MHz steps from 0.1 to 20 GHz.
+
+Cosim check that could not fail
+   The d_cosim check echoed "done never rose" and printed no figure, which
+   no row judged. Fix: done and the release are timed by measures, so a done
+   that never rises voids the run, and the row cosim_done holds the time to
+   700 ns. A copy of the deck stopped at 600 ns gave no value for the row.
+
+Bias outputs into stand-in diodes
+   Every bias output fed a 2 um by 1 um diode, not the input of its block.
+   Fix: each output feeds a copy of its block's input network (device size,
+   source resistor and decoupling capacitor), and the bench prints each
+   output's error against 50 uA.
 
 Noise equal at every code
    Every code after the first read the noise plot of code 0, because each
