@@ -18,8 +18,8 @@ xload vdd drain coil_load
 set wr_singlescale
 set wr_vecnames
 
-* Sweep the stability band, placed so a point falls on 20 GHz
-sp dec 40 0.1G 20G
+* Sweep the stability band, 100 MHz steps ending on 20 GHz
+sp lin 200 0.1G 20G
 wrdata core_sp.txt S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end
