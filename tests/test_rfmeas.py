@@ -709,3 +709,46 @@ def test_read_noise_parts_rejects_bad_files(tmp_path):
     headless.write_text("onoise_n.xdut.xm1.n = 1e-9\n")
     with pytest.raises(MeasurementError):
         rfmeas.read_noise_parts(str(headless))
+
+
+# Stability of single sweeps
+
+def write_sweep(path, s11, s21):
+    rows = ["frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2"]
+    for frequency in (0.1e9, 5e9, 20e9):
+        rows.append(f"{frequency:.8e} {s11:.8e} 0 {s21:.8e} 0 {s21:.8e} 0 {s11:.8e} 0")
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_stability_of_an_attenuator():
+    k, delta = rfmeas.sweep_stability(CASES / "atten_sp.txt")
+    assert k == pytest.approx(2.125, rel=1e-6)
+    assert delta == pytest.approx(0.25, rel=1e-6)
+
+
+def test_stability_command_takes_the_worst_in_both_orders(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    matched = str(CASES / "atten_sp.txt")
+    mismatched = str(write_sweep(tmp_path / "mismatched.txt", 0.5, 0.5))
+    for files in ([matched, mismatched], [mismatched, matched]):
+        assert rfmeas.main(["stability", *files]) == 0
+        printed = capsys.readouterr().out
+        assert "k_min = 1\n" in printed
+        assert "delta_max = 0.25\n" in printed
+
+
+def test_stability_command_reads_from_the_run_folder(tmp_path, capsys, monkeypatch):
+    write_sweep(tmp_path / "core_sp.txt", 0.5, 0.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert rfmeas.main(["stability", "core_sp.txt"]) == 0
+    assert "k_min = 1\n" in capsys.readouterr().out
+
+
+def test_stability_command_fails_on_a_missing_or_short_sweep(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert rfmeas.main(["stability", str(tmp_path / "absent.txt")]) == 1
+    short = tmp_path / "short.txt"
+    short.write_text("frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2\n"
+                     "1e8 0 0 0.5 0 0.5 0 0 0\n1e10 0 0 0.5 0 0.5 0 0 0\n")
+    assert rfmeas.main(["stability", str(short)]) == 1

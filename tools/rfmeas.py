@@ -38,6 +38,10 @@ sparam DIR
   DIR/beta_K.txt    beta (complex primary-to-secondary current ratio)
                     at 2.44 GHz
 
+stability FILE [FILE ...]
+  FILE              (relative to $SIGNOFF_DIR where it is set) S_1_1 S_2_1 S_1_2 S_2_2 (complex), rising sweep that
+                    covers 0.1 to 20 GHz
+
 noise DIR
   DIR/noise_K.txt   sv_in out_total out_tune (real, V^2/Hz) at 2.44 GHz.
                     sv_in is referred to the source EMF, with the source
@@ -469,10 +473,31 @@ def value_at_rf(data, name):
     return data.complex(name)[data.row_at(F_RF_HZ)]
 
 
+def sweep_stability(path):
+    """Least K and greatest |Delta| of one S-parameter sweep over the stability band"""
+    sweep = read_wrdata(path)
+    frequency = sweep.scale
+    if (frequency[0] > SWEEP_START_HZ * (1 + 1e-6) or frequency[-1] < SWEEP_STOP_HZ * (1 - 1e-6)
+            or np.any(np.diff(frequency) <= 0)):
+        raise MeasurementError(f"{sweep.path}: sweep {frequency[0]:.6g} to {frequency[-1]:.6g} Hz "
+                               "does not cover 0.1 to 20 GHz in rising order")
+    try:
+        k, delta = rollett(*(sweep.complex(name) for name in ("S_1_1", "S_2_1", "S_1_2", "S_2_2")))
+    except MeasurementError as error:
+        raise MeasurementError(f"{sweep.path}: {error}") from None
+    return float(k.min()), float(delta.max())
+
+
+def command_stability(args):
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    results = [sweep_stability(os.path.join(folder, path)) for path in args.file]
+    _progress(f"stability: {len(results)} sweeps read")
+    return [("k_min", min(k for k, _ in results)), ("delta_max", max(delta for _, delta in results))]
+
+
 def command_sparam(args):
     figures = []
     folder = _folder(args.dir)
-    names = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
     k_min = math.inf
     delta_max = 0.0
     s11_rf = []
@@ -481,18 +506,9 @@ def command_sparam(args):
 
     for code in CODES:
         # Check stability over the sweep
-        sweep = read_wrdata(os.path.join(folder, f"sp_{code}.txt"))
-        frequency = sweep.scale
-        if (frequency[0] > SWEEP_START_HZ * (1 + 1e-6) or frequency[-1] < SWEEP_STOP_HZ * (1 - 1e-6)
-                or np.any(np.diff(frequency) <= 0)):
-            raise MeasurementError(f"{sweep.path}: sweep {frequency[0]:.6g} to {frequency[-1]:.6g} Hz "
-                                   "does not cover 0.1 to 20 GHz in rising order")
-        try:
-            k, delta = rollett(*(sweep.complex(name) for name in names))
-        except MeasurementError as error:
-            raise MeasurementError(f"{sweep.path}: {error}") from None
-        k_min = min(k_min, float(k.min()))
-        delta_max = max(delta_max, float(delta.max()))
+        k, delta = sweep_stability(os.path.join(folder, f"sp_{code}.txt"))
+        k_min = min(k_min, k)
+        delta_max = max(delta_max, delta)
 
         # Take the 2.44 GHz point
         point = read_wrdata(os.path.join(folder, f"sp244_{code}.txt"))
@@ -647,6 +663,10 @@ def main(argv=None):
     sparam = commands.add_parser("sparam", help="S21, S11, stability and beta over the codes")
     sparam.add_argument("dir", nargs="?")
     sparam.set_defaults(run=command_sparam)
+
+    stability = commands.add_parser("stability", help="least K and greatest |Delta| of S-parameter sweeps")
+    stability.add_argument("file", nargs="+")
+    stability.set_defaults(run=command_stability)
 
     noise = commands.add_parser("noise", help="noise figure and tuning-path share over the codes")
     noise.add_argument("dir", nargs="?")
