@@ -586,6 +586,28 @@ def test_cli_kick_fails_on_short_record(tmp_path):
     assert not figures
 
 
+@pytest.mark.parametrize("codes", [["0", "7", "8", "15"], ["15", "8", "7", "0"]])
+def test_cli_kick_named_codes(tmp_path, codes):
+    for code in (0, 7, 8, 15):
+        time, values = decaying_sine(TAU_NS[code + 1 if code < 15 else code] * 1e-9, base=0.55, seed=code)
+        write_wrdata(tmp_path / f"kick_{code}.txt", "time", time, [("v_rfout", values)])
+    result, figures = run_tool("kick", tmp_path, "--t0", "2e-9", "--codes", *codes)
+    assert result.returncode == 0, result.stderr
+    assert figures["ring_code"] == 8
+    assert figures["ring_ratio"] == pytest.approx(math.exp(-25 / TAU_NS[9]), rel=0.01)
+    assert "ring_ratio_code_1" not in figures
+
+
+def test_cli_kick_named_code_missing(tmp_path):
+    for code in (0, 7, 8):
+        time, values = decaying_sine(5e-9, seed=code)
+        write_wrdata(tmp_path / f"kick_{code}.txt", "time", time, [("v_rfout", values)])
+    result, figures = run_tool("kick", tmp_path, "--t0", "2e-9", "--codes", "0", "7", "8", "15")
+    assert result.returncode != 0
+    assert "kick_15.txt" in result.stderr
+    assert not figures
+
+
 def test_cli_tone(tmp_path):
     result, figures = run_tool("tone", CASES / "tone.txt", "--freq", "2.44e9", "--start", "3e-9",
                                "--stop", "8e-9", "--column", "v_tone")

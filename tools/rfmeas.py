@@ -51,9 +51,10 @@ noise DIR
                     "name = number" line a vector; out_tune is then the sum
                     of the devices under each PREFIX (such as xdut.xtune.)
 
-kick DIR --t0 T
+kick DIR --t0 T [--codes K ...]
   DIR/kick_K.txt    time v_rfout (real). The record must start before T
-                    and run to T + 30 ns or later.
+                    and run to T + 30 ns or later. --codes names the codes
+                    read, 0 to 15 by default.
 
 tone FILE --freq F --start T1 --stop T2 --column NAME
   FILE              time NAME (real). The window is cut to whole periods
@@ -600,22 +601,22 @@ def command_noise(args):
 def command_kick(args):
     figures = []
     folder = _folder(args.dir)
+    codes = list(args.codes)
     ratios = []
 
-    for code in CODES:
+    for code in codes:
         record = read_wrdata(os.path.join(folder, f"kick_{code}.txt"))
         try:
             ratios.append(ring_ratio(record.real("time"), record.real("v_rfout"), args.t0))
         except MeasurementError as error:
             raise MeasurementError(f"{record.path}: {error}") from None
 
-    _progress(f"kick: {len(CODES)} codes read from {folder}")
-    ratios = np.array(ratios)
+    _progress(f"kick: {len(codes)} codes read from {folder}")
     worst = int(np.argmax(ratios))
     figures.append(("ring_ratio", ratios[worst]))
-    figures.append(("ring_code", worst))
-    for code in CODES:
-        figures.append((f"ring_ratio_code_{code}", ratios[code]))
+    figures.append(("ring_code", codes[worst]))
+    for code, ratio in zip(codes, ratios):
+        figures.append((f"ring_ratio_code_{code}", ratio))
     return figures
 
 
@@ -678,6 +679,8 @@ def main(argv=None):
     kick = commands.add_parser("kick", help="ring ratio after a gate kick over the codes")
     kick.add_argument("dir", nargs="?")
     kick.add_argument("--t0", type=float, required=True, help="kick time in seconds")
+    kick.add_argument("--codes", type=int, nargs="+", default=list(CODES), metavar="K",
+                      help="codes whose records are read (default 0 to 15)")
     kick.set_defaults(run=command_kick)
 
     tone = commands.add_parser("tone", help="amplitude of one tone in a transient record")
