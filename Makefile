@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core tune_gm tune_dac detector comparator bias
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlist test clean
+.PHONY: all netlist layout test clean
 
 all: netlist rtl
 
@@ -28,6 +28,20 @@ build/spice/%.spice: design/%.sch
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/spice $<
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Draw each core from its Magic script
+# Magic writes poly resistors without EXTBlock, so the GDS gets it afterwards.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	python3 layout/extblock.py $@
 
 # Run the logic testbench and the measurement tests
 test: all rtl-test

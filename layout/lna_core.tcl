@@ -1,0 +1,236 @@
+# lna_core layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+file mkdir [file join $root build gds]
+cd [file join $root build gds]
+load lna_core
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc tag {text layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $text center $layer
+}
+
+proc place {device name x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$device $name {*}$args
+}
+
+# Metals low to high, with the cuts between them inset from the pad
+proc stack {x1 y1 x2 y2 low high} {
+    set metals {metal1 metal2 metal3 metal4 metal5 metal6}
+    set vias {via1 via2 via3 via4 via5}
+    for {set level $low} {$level <= $high} {incr level} {
+        rect [lindex $metals [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set inset [expr {$level == 5 ? 0.42 : 0.06}]
+        rect [lindex $vias [expr {$level - 1}]] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+# Finger geometry of the kit's MOS generator
+set pitch 0.51
+proc strip_x {x0 i} { return [expr {$x0 + 0.05 + $::pitch * $i}] }
+
+# Tie chosen source or drain strips to a Metal3 bus through Via2
+proc bus {x0 fingers parity y1 y2} {
+    for {set i $parity} {$i <= $fingers} {incr i 2} {
+        set x [strip_x $x0 $i]
+        rect via2 $x [expr {$y1 + 0.05}] [expr {$x + 0.2}] [expr {$y2 - 0.05}]
+    }
+    rect metal3 $x0 $y1 [expr {$x0 + $fingers * $::pitch + 0.3}] $y2
+    rect via3 [expr {$x0 + 0.1}] [expr {$y1 + 0.1}] [expr {$x0 + $fingers * $::pitch + 0.2}] [expr {$y2 - 0.1}]
+}
+
+# Join the gate contacts of one row end on Metal1 and Metal2
+proc gate_bar {x0 fingers y} {
+    set last [expr {$x0 + $::pitch * ($fingers - 1)}]
+    rect metal1 [expr {$x0 + 0.19}] [expr {$y + 0.04}] [expr {$last + 0.62}] [expr {$y + 0.25}]
+    rect metal2 [expr {$x0 + 0.305}] $y [expr {$last + 0.505}] [expr {$y + 0.29}]
+    rect via2 [expr {$x0 + 0.305}] $y [expr {$last + 0.505}] [expr {$y + 0.29}]
+}
+
+# Cover a dummy with Metal1 and Metal2 so that all its terminals sit on vss
+proc dummy_sheet {x1 y1 x2 y2} {
+    rect metal1 $x1 $y1 $x2 $y2
+    rect metal2 $x1 $y1 $x2 $y2
+}
+
+set w1 10.0
+set w3 6.1
+set half 22
+set cascode 11
+set y_m3 [expr {($w1 - $w3) / 2}]
+set y_m2 14.0
+
+# Input row: dummy, M1 half, dummies, M3, dummies, M1 half, dummy
+set x_m3 -0.405
+set x_d6 0.705
+set x_d10 1.815
+set x_m1 2.925
+set x_end 14.745
+set width1 [expr {$half * $pitch + 0.3}]
+place sg13_lv_nmos m3 $x_m3 $y_m3 w $w3 l 0.13 nf 1
+foreach side {-1 1} name {a b} {
+    place sg13_lv_nmos dummy_m3$name [expr {$side > 0 ? $x_d6 : -$x_d6 - 0.81}] $y_m3 w $w3 l 0.13 nf 1
+    place sg13_lv_nmos dummy_in$name [expr {$side > 0 ? $x_d10 : -$x_d10 - 0.81}] 0 w $w1 l 0.13 nf 1
+    place sg13_lv_nmos m1$name [expr {$side > 0 ? $x_m1 : -$x_m1 - $width1}] 0 w $w1 l 0.13 nf $half
+    place sg13_lv_nmos dummy_out$name [expr {$side > 0 ? $x_end : -$x_end - 0.81}] 0 w $w1 l 0.13 nf 1
+}
+
+# Cascode row: M2 halves over the M1 halves
+set width2 [expr {$cascode * $pitch + 0.3}]
+set x_m2 [expr {$x_m1 + ($width1 - $width2) / 2}]
+foreach side {-1 1} name {a b} {
+    place sg13_lv_nmos m2$name [expr {$side > 0 ? $x_m2 : -$x_m2 - $width2}] $y_m2 w $w1 l 0.13 nf $cascode
+}
+
+# Capacitors and gate bias resistor
+set c1 [expr {44.0 + 1.2}]
+set c4 [expr {25.6 + 1.2}]
+set c3 [expr {16.8 + 1.2}]
+set c2 [expr {25.8 + 1.2}]
+set y_c1 [expr {-9.0 - $c1}]
+set y_c4 29.0
+place cap_cmim c1 [expr {-$c1 / 2}] $y_c1 w 44 l 44 wmax 44 lmax 44
+place cap_cmim c4 [expr {-$c4 / 2}] $y_c4 w 25.6 l 25.6
+place cap_cmim c3 16.0 $y_c4 w 16.8 l 16.8
+place cap_cmim c2 [expr {-$c1 / 2 - 4.0 - $c2}] [expr {-9.0 - $c2}] w 25.8 l 25.8
+place rppd r1 [expr {-$c1 / 2 - 2.2}] -26.5 w 0.5 l 15.5 bar 0 guard 0
+
+# Input row positions
+set x_m1a [expr {-$x_m1 - $width1}]
+set x_m1b $x_m1
+set x_m2a [expr {-$x_m2 - $width2}]
+set x_m2b $x_m2
+set ring_x 16.2
+set ring_bottom -2.0
+set ring_top 25.8
+
+# Guard ring tied to vss
+foreach layer {psd metal1} {
+    rect $layer [expr {-$ring_x - 0.6}] [expr {$ring_bottom - 0.6}] [expr {$ring_x + 0.6}] $ring_bottom
+    rect $layer [expr {-$ring_x - 0.6}] $ring_top [expr {$ring_x + 0.6}] [expr {$ring_top + 0.6}]
+    rect $layer [expr {-$ring_x - 0.6}] [expr {$ring_bottom - 0.6}] -$ring_x [expr {$ring_top + 0.6}]
+    rect $layer $ring_x [expr {$ring_bottom - 0.6}] [expr {$ring_x + 0.6}] [expr {$ring_top + 0.6}]
+}
+rect psc [expr {-$ring_x - 0.45}] [expr {$ring_bottom - 0.45}] [expr {$ring_x + 0.45}] [expr {$ring_bottom - 0.15}]
+rect psc [expr {-$ring_x - 0.45}] [expr {$ring_top + 0.15}] [expr {$ring_x + 0.45}] [expr {$ring_top + 0.45}]
+rect psc [expr {-$ring_x - 0.45}] [expr {$ring_bottom - 0.45}] [expr {-$ring_x - 0.15}] [expr {$ring_top + 0.45}]
+rect psc [expr {$ring_x + 0.15}] [expr {$ring_bottom - 0.45}] [expr {$ring_x + 0.45}] [expr {$ring_top + 0.45}]
+
+# Dummies on vss
+foreach side {-1 1} {
+    dummy_sheet [expr {$side * $x_end}] 0 [expr {$side * ($x_end + 0.81)}] [expr {$w1 + 0.74}]
+    rect metal1 [expr {$side * ($x_end + 0.81)}] 4.0 [expr {$side * $ring_x}] 6.0
+    dummy_sheet [expr {$side * ($x_d10 + 0.81)}] 0 [expr {$side * $x_d6}] [expr {$w1 + 0.74}]
+    rect metal1 [expr {$side * ($x_d10 + 0.81)}] $ring_bottom [expr {$side * $x_d10}] 0
+}
+
+# M3 source to the dummy sheet
+rect metal1 -$x_d6 4.5 [expr {$x_m3 + 0.28}] 5.5
+
+# M3 gate and drain to ib, at both ends of the finger
+foreach y [list $y_m3 [expr {$y_m3 + $w3 + 0.44}]] {
+    rect metal1 [expr {$x_m3 + 0.19}] [expr {$y + 0.045}] [expr {$x_m3 + 0.79}] [expr {$y + 0.255}]
+    rect metal2 [expr {$x_m3 + 0.305}] [expr {$y + 0.005}] [expr {$x_m3 + 0.76}] [expr {$y + 0.295}]
+}
+rect metal1 [expr {$x_m3 + 0.53}] [expr {$y_m3 + 0.045}] [expr {$x_m3 + 0.79}] [expr {$y_m3 + $w3 + 0.695}]
+rect metal2 [expr {$x_m3 + 0.56}] -7.6 [expr {$x_m3 + 0.76}] [expr {$y_m3 + $w3 + 0.735}]
+
+# M1 gates on sense, contacted at both ends
+foreach x0 [list $x_m1a $x_m1b] {
+    gate_bar $x0 $half 0.005
+    gate_bar $x0 $half [expr {$w1 + 0.445}]
+}
+rect metal3 -15.6 -1.2 15.6 0.295
+foreach side {-1 1} {
+    rect metal3 [expr {$side * 15.6}] -1.2 [expr {$side * 14.9}] [expr {$w1 + 0.735}]
+    rect metal3 [expr {$side * 15.6}] [expr {$w1 + 0.445}] [expr {$side * 3.23}] [expr {$w1 + 0.735}]
+}
+
+# M2 gates on vdd
+foreach x0 [list $x_m2a $x_m2b] {
+    gate_bar $x0 $cascode [expr {$y_m2 + 0.005}]
+    gate_bar $x0 $cascode [expr {$y_m2 + $w1 + 0.445}]
+}
+foreach side {-1 1} {
+    rect metal3 [expr {$side * 13.0}] [expr {$y_m2 - 0.4}] [expr {$side * 6.035}] [expr {$y_m2 + 0.295}]
+    rect metal3 [expr {$side * 13.0}] [expr {$y_m2 - 0.4}] [expr {$side * 12.2}] [expr {$y_m2 + $w1 + 1.2}]
+}
+rect metal3 -20.0 [expr {$y_m2 + $w1 + 0.445}] 13.0 [expr {$y_m2 + $w1 + 1.2}]
+
+# Source, cascode and drain sheets on Metal4
+foreach x0 [list $x_m1a $x_m1b] {
+    rect metal4 $x0 -6.0 [expr {$x0 + $width1}] 4.6
+    rect metal4 $x0 6.0 [expr {$x0 + $width1}] 9.9
+}
+rect metal4 [expr {$x_m1a}] -6.0 [expr {$x_m1b + $width1}] -3.0
+foreach x0 [list $x_m2a $x_m2b] {
+    rect metal4 $x0 6.0 [expr {$x0 + $width2}] [expr {$y_m2 + 4.6}]
+}
+rect metal4 $x_m2a [expr {$y_m2 + 6.0}] [expr {$x_m2b + $width2}] [expr {$y_m2 + 9.9}]
+rect metal4 -3.0 [expr {$y_m2 + 6.0}] 3.0 [expr {$y_c4 - 1.0}]
+
+# Source and drain buses
+bus $x_m1a $half 0 0.9 4.6
+bus $x_m1a $half 1 6.0 9.9
+bus $x_m1b $half 0 0.9 4.6
+bus $x_m1b $half 1 6.0 9.9
+bus $x_m2a $cascode 0 [expr {$y_m2 + 0.9}] [expr {$y_m2 + 4.6}]
+bus $x_m2a $cascode 1 [expr {$y_m2 + 6.0}] [expr {$y_m2 + 9.9}]
+bus $x_m2b $cascode 1 [expr {$y_m2 + 0.9}] [expr {$y_m2 + 4.6}]
+bus $x_m2b $cascode 0 [expr {$y_m2 + 6.0}] [expr {$y_m2 + 9.9}]
+
+# Sense from the C1 bottom plate up both sides of the axis
+stack -3.5 -9.2 3.5 -8.4 3 5
+foreach side {-1 1} {
+    rect metal3 [expr {$side * 3.5}] -9.2 [expr {$side * 2.5}] -1.2
+}
+
+# Drain to the C4 and C3 top plates
+stack -3.0 [expr {$y_c4 - 2.4}] 3.0 [expr {$y_c4 - 0.6}] 4 6
+rect metal6 -3.0 [expr {$y_c4 - 4.4}] 3.0 [expr {$y_c4 + 1.5}]
+rect metal6 3.0 [expr {$y_c4 - 4.4}] 18.8 [expr {$y_c4 - 2.6}]
+rect metal6 16.8 [expr {$y_c4 - 4.4}] 18.8 [expr {$y_c4 + 1.5}]
+
+# C3 bottom plate to the ring
+stack $ring_x $ring_top [expr {$ring_x + 0.6}] [expr {$ring_top + 0.6}] 1 5
+rect metal5 $ring_x $ring_top [expr {$ring_x + 0.6}] [expr {$y_c4 + 0.5}]
+
+# Bias: ib to R1 and the C2 top plate, sense to R1 through the C1 bottom plate
+set x_r1 [expr {-$c1 / 2 - 2.2}]
+rect metal2 -29.0 -7.6 [expr {$x_m3 + 0.76}] -7.2
+rect metal2 [expr {$x_r1 - 0.1}] -10.515 [expr {$x_r1 + 0.5}] -7.2
+stack -29.0 -8.4 -27.0 -6.4 2 6
+rect metal6 -29.0 -10.5 -27.0 -6.4
+stack [expr {$x_r1 - 0.1}] -26.6 [expr {$x_r1 + 0.6}] -25.9 2 5
+rect metal5 [expr {$x_r1 - 0.1}] -26.6 -22.0 -25.9
+
+# C2 bottom plate to the ring
+stack [expr {-$ring_x - 0.6}] [expr {$ring_bottom - 0.6}] -$ring_x $ring_bottom 1 5
+rect metal5 -35.0 -9.5 -33.0 $ring_bottom
+rect metal5 -35.0 [expr {$ring_bottom - 0.6}] -$ring_x $ring_bottom
+
+# Ports on metal
+rect metal5 -2.0 [expr {$y_c4 + $c4 - 1.0}] 2.0 [expr {$y_c4 + $c4 + 2.0}]
+tag gate_in metal6 0 [expr {$y_c1 + $c1 / 2}]
+tag sense metal3 0 -0.5
+tag src metal4 -8.0 -4.5
+tag drain metal4 0 [expr {$y_m2 + 11.5}]
+tag rfout metal5 0 [expr {$y_c4 + $c4 + 1.0}]
+tag ib metal2 -10.0 -7.4
+tag vdd metal3 -19.0 [expr {$y_m2 + $w1 + 0.8}]
+tag vss metal1 [expr {-$ring_x - 0.3}] 10.0
+
+select top cell
+gds write lna_core
+quit -noprompt
