@@ -6,7 +6,6 @@ S {}
 E {}
 T {LNA core} 0 -420 0 0 0.6 0.6 {}
 T {Coils Ls and Lload sit outside the cell, on src and drain.} 0 -370 0 0 0.3 0.3 {}
-T {Wire load capacitors C10 to C12 are estimates and go once the cell is drawn.} 0 -340 0 0 0.3 0.3 {}
 
 C {ipin.sym} 40 -260 0 0 {name=p1 lab=gate_in}
 C {iopin.sym} 40 -230 0 0 {name=p2 lab=src}
@@ -70,13 +69,3 @@ C {sg13g2_pr/cap_cmim.sym} 840 340 0 0 {name=C4 model=cap_cmim w=25.6e-6 l=25.6e
 C {lab_pin.sym} 840 310 0 0 {name=l21 lab=drain}
 C {lab_pin.sym} 840 370 0 0 {name=l22 lab=rfout}
 
-T {estimated wire loads} 200 460 0 0 0.25 0.25 {}
-C {capa.sym} 240 560 0 0 {name=C10 m=1 value=20f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 240 530 0 0 {name=l23 lab=sense}
-C {lab_pin.sym} 240 590 0 0 {name=l24 lab=vss}
-C {capa.sym} 440 560 0 0 {name=C11 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 440 530 0 0 {name=l25 lab=casc}
-C {lab_pin.sym} 440 590 0 0 {name=l26 lab=vss}
-C {capa.sym} 640 560 0 0 {name=C12 m=1 value=15f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 640 530 0 0 {name=l27 lab=drain}
-C {lab_pin.sym} 640 590 0 0 {name=l28 lab=vss}

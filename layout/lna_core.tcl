@@ -177,6 +177,7 @@ rect metal4 [expr {$x_m1a}] -6.0 [expr {$x_m1b + $width1}] -3.0
 foreach x0 [list $x_m2a $x_m2b] {
     rect metal4 $x0 6.0 [expr {$x0 + $width2}] [expr {$y_m2 + 4.6}]
 }
+rect metal4 $x_m2a 11.2 [expr {$x_m2b + $width2}] 13.2
 rect metal4 $x_m2a [expr {$y_m2 + 6.0}] [expr {$x_m2b + $width2}] [expr {$y_m2 + 9.9}]
 rect metal4 -3.0 [expr {$y_m2 + 6.0}] 3.0 [expr {$y_c4 - 1.0}]
 
