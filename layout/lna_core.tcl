@@ -40,14 +40,25 @@ proc stack {x1 y1 x2 y2 low high} {
 set pitch 0.51
 proc strip_x {x0 i} { return [expr {$x0 + 0.05 + $::pitch * $i}] }
 
-# Tie chosen source or drain strips to a Metal3 bus through Via2
-proc bus {x0 fingers parity y1 y2} {
+# Tie alternate strips to a Metal3 bus on the lower or upper part of the fingers
+proc bus {x0 y0 fingers parity part} {
+    if {$part eq "lower"} {
+        set cut [list 0.655 4.985]
+        set sheet [list 0.6 5.035]
+    } else {
+        set cut [list 5.755 10.085]
+        set sheet [list 5.705 10.2]
+    }
+    lassign $cut c1 c2
+    lassign $sheet s1 s2
     for {set i $parity} {$i <= $fingers} {incr i 2} {
         set x [strip_x $x0 $i]
-        rect via2 $x [expr {$y1 + 0.05}] [expr {$x + 0.2}] [expr {$y2 - 0.05}]
+        rect metal1 [expr {$x - 0.03}] [expr {$y0 + $c1 - 0.1}] [expr {$x + 0.23}] [expr {$y0 + $c2 + 0.1}]
+        rect via2 $x [expr {$y0 + $c1}] [expr {$x + 0.2}] [expr {$y0 + $c2}]
     }
-    rect metal3 $x0 $y1 [expr {$x0 + $fingers * $::pitch + 0.3}] $y2
-    rect via3 [expr {$x0 + 0.1}] [expr {$y1 + 0.1}] [expr {$x0 + $fingers * $::pitch + 0.2}] [expr {$y2 - 0.1}]
+    set x2 [expr {$x0 + $fingers * $::pitch + 0.3}]
+    rect metal3 $x0 [expr {$y0 + $s1}] $x2 [expr {$y0 + $s2}]
+    rect via3 [expr {$x0 + 0.1}] [expr {$y0 + $s1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y0 + $s2 - 0.1}]
 }
 
 # Join the gate contacts of one row end on Metal1 and Metal2
@@ -82,16 +93,16 @@ place sg13_lv_nmos m3 $x_m3 $y_m3 w $w3 l 0.13 nf 1
 foreach side {-1 1} name {a b} {
     place sg13_lv_nmos dummy_m3$name [expr {$side > 0 ? $x_d6 : -$x_d6 - 0.81}] $y_m3 w $w3 l 0.13 nf 1
     place sg13_lv_nmos dummy_in$name [expr {$side > 0 ? $x_d10 : -$x_d10 - 0.81}] 0 w $w1 l 0.13 nf 1
-    place sg13_lv_nmos m1$name [expr {$side > 0 ? $x_m1 : -$x_m1 - $width1}] 0 w $w1 l 0.13 nf $half
+    place sg13_lv_nmos m1$name [expr {$side > 0 ? $x_m1 : -$x_m1 - $width1}] 0 w $w1 l 0.13 nf $half \
+        viasrc -45 viadrn +45
     place sg13_lv_nmos dummy_out$name [expr {$side > 0 ? $x_end : -$x_end - 0.81}] 0 w $w1 l 0.13 nf 1
 }
 
 # Cascode row: M2 halves over the M1 halves
 set width2 [expr {$cascode * $pitch + 0.3}]
 set x_m2 [expr {$x_m1 + ($width1 - $width2) / 2}]
-foreach side {-1 1} name {a b} {
-    place sg13_lv_nmos m2$name [expr {$side > 0 ? $x_m2 : -$x_m2 - $width2}] $y_m2 w $w1 l 0.13 nf $cascode
-}
+place sg13_lv_nmos m2a [expr {-$x_m2 - $width2}] $y_m2 w $w1 l 0.13 nf $cascode viasrc -45 viadrn +45 diffcov 40
+place sg13_lv_nmos m2b $x_m2 $y_m2 w $w1 l 0.13 nf $cascode viasrc +45 viadrn -45 diffcov 40
 
 # Capacitors and gate bias resistor
 set c1 [expr {44.0 + 1.2}]
@@ -170,26 +181,26 @@ rect metal3 -20.0 [expr {$y_m2 + $w1 + 0.445}] 13.0 [expr {$y_m2 + $w1 + 1.2}]
 
 # Source, cascode and drain sheets on Metal4
 foreach x0 [list $x_m1a $x_m1b] {
-    rect metal4 $x0 -6.0 [expr {$x0 + $width1}] 4.6
-    rect metal4 $x0 6.0 [expr {$x0 + $width1}] 9.9
+    rect metal4 $x0 -6.0 [expr {$x0 + $width1}] 5.035
+    rect metal4 $x0 5.705 [expr {$x0 + $width1}] 10.2
 }
 rect metal4 [expr {$x_m1a}] -6.0 [expr {$x_m1b + $width1}] -3.0
 foreach x0 [list $x_m2a $x_m2b] {
-    rect metal4 $x0 6.0 [expr {$x0 + $width2}] [expr {$y_m2 + 4.6}]
+    rect metal4 $x0 5.705 [expr {$x0 + $width2}] [expr {$y_m2 + 5.035}]
 }
 rect metal4 $x_m2a 11.2 [expr {$x_m2b + $width2}] 13.2
-rect metal4 $x_m2a [expr {$y_m2 + 6.0}] [expr {$x_m2b + $width2}] [expr {$y_m2 + 9.9}]
-rect metal4 -3.0 [expr {$y_m2 + 6.0}] 3.0 [expr {$y_c4 - 1.0}]
+rect metal4 $x_m2a [expr {$y_m2 + 5.705}] [expr {$x_m2b + $width2}] [expr {$y_m2 + 10.2}]
+rect metal4 -3.0 [expr {$y_m2 + 5.705}] 3.0 [expr {$y_c4 - 1.0}]
 
 # Source and drain buses
-bus $x_m1a $half 0 0.9 4.6
-bus $x_m1a $half 1 6.0 9.9
-bus $x_m1b $half 0 0.9 4.6
-bus $x_m1b $half 1 6.0 9.9
-bus $x_m2a $cascode 0 [expr {$y_m2 + 0.9}] [expr {$y_m2 + 4.6}]
-bus $x_m2a $cascode 1 [expr {$y_m2 + 6.0}] [expr {$y_m2 + 9.9}]
-bus $x_m2b $cascode 1 [expr {$y_m2 + 0.9}] [expr {$y_m2 + 4.6}]
-bus $x_m2b $cascode 0 [expr {$y_m2 + 6.0}] [expr {$y_m2 + 9.9}]
+foreach x0 [list $x_m1a $x_m1b] {
+    bus $x0 0 $half 0 lower
+    bus $x0 0 $half 1 upper
+}
+bus $x_m2a $y_m2 $cascode 0 lower
+bus $x_m2a $y_m2 $cascode 1 upper
+bus $x_m2b $y_m2 $cascode 1 lower
+bus $x_m2b $y_m2 $cascode 0 upper
 
 # Sense from the C1 bottom plate up both sides of the axis
 stack -3.5 -9.2 3.5 -8.4 3 5
