@@ -101,8 +101,8 @@ foreach side {-1 1} name {a b} {
 # Cascode row: M2 halves over the M1 halves
 set width2 [expr {$cascode * $pitch + 0.3}]
 set x_m2 [expr {$x_m1 + ($width1 - $width2) / 2}]
-place sg13_lv_nmos m2a [expr {-$x_m2 - $width2}] $y_m2 w $w1 l 0.13 nf $cascode viasrc -45 viadrn +45 diffcov 40
-place sg13_lv_nmos m2b $x_m2 $y_m2 w $w1 l 0.13 nf $cascode viasrc +45 viadrn -45 diffcov 40
+place sg13_lv_nmos m2a [expr {-$x_m2 - $width2}] $y_m2 w $w1 l 0.13 nf $cascode viasrc -45 viadrn +45 diffcov 20
+place sg13_lv_nmos m2b $x_m2 $y_m2 w $w1 l 0.13 nf $cascode viasrc +45 viadrn -45 diffcov 20
 
 # Capacitors and gate bias resistor
 set c1 [expr {44.0 + 1.2}]
