@@ -5,6 +5,7 @@ file mkdir [file join $root build gds]
 cd [file join $root build gds]
 load lna_core
 
+# Draw in microns
 proc um {value} { return [format %.3fum $value] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -22,7 +23,7 @@ proc place {device name x y args} {
     magic::gencell sg13g2::$device $name {*}$args
 }
 
-# Metals low to high, with the cuts between them inset from the pad
+# Stack metals low to high with their cuts inset
 proc stack {x1 y1 x2 y2 low high} {
     set metals {metal1 metal2 metal3 metal4 metal5 metal6}
     set vias {via1 via2 via3 via4 via5}
@@ -36,7 +37,7 @@ proc stack {x1 y1 x2 y2 low high} {
     }
 }
 
-# Finger geometry of the kit's MOS generator
+# Read finger positions of the kit's MOS generator
 set pitch 0.51
 proc strip_x {x0 i} { return [expr {$x0 + 0.05 + $::pitch * $i}] }
 
@@ -61,7 +62,7 @@ proc bus {x0 y0 fingers parity part} {
     rect via3 [expr {$x0 + 0.1}] [expr {$y0 + $s1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y0 + $s2 - 0.1}]
 }
 
-# Join the gate contacts of one row end on Metal1 and Metal2
+# Join the gate contacts along one end of the fingers
 proc gate_bar {x0 fingers y} {
     set last [expr {$x0 + $::pitch * ($fingers - 1)}]
     rect metal1 [expr {$x0 + 0.19}] [expr {$y + 0.04}] [expr {$last + 0.62}] [expr {$y + 0.25}]
@@ -69,12 +70,13 @@ proc gate_bar {x0 fingers y} {
     rect via2 [expr {$x0 + 0.305}] $y [expr {$last + 0.505}] [expr {$y + 0.29}]
 }
 
-# Cover a dummy with Metal1 and Metal2 so that all its terminals sit on vss
+# Cover a dummy so that all its terminals sit on one net
 proc dummy_sheet {x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
     rect metal2 $x1 $y1 $x2 $y2
 }
 
+# Size the devices as in the schematic
 set w1 10.0
 set w3 6.1
 set half 22
@@ -82,29 +84,35 @@ set cascode 11
 set y_m3 [expr {($w1 - $w3) / 2}]
 set y_m2 14.0
 
-# Input row: dummy, M1 half, dummies, M3, dummies, M1 half, dummy
+# Place the input row about the axis: dummy, M1 half, dummies, M3, dummies, M1 half, dummy
 set x_m3 -0.405
 set x_d6 0.705
 set x_d10 1.815
-set x_m1 2.925
+set x_m1b 2.925
 set x_end 14.745
 set width1 [expr {$half * $pitch + 0.3}]
+set x_m1a [expr {-$x_m1b - $width1}]
 place sg13_lv_nmos m3 $x_m3 $y_m3 w $w3 l 0.13 nf 1
 foreach side {-1 1} name {a b} {
     place sg13_lv_nmos dummy_m3$name [expr {$side > 0 ? $x_d6 : -$x_d6 - 0.81}] $y_m3 w $w3 l 0.13 nf 1
     place sg13_lv_nmos dummy_in$name [expr {$side > 0 ? $x_d10 : -$x_d10 - 0.81}] 0 w $w1 l 0.13 nf 1
-    place sg13_lv_nmos m1$name [expr {$side > 0 ? $x_m1 : -$x_m1 - $width1}] 0 w $w1 l 0.13 nf $half \
+    place sg13_lv_nmos m1$name [expr {$side > 0 ? $x_m1b : $x_m1a}] 0 w $w1 l 0.13 nf $half \
         viasrc -45 viadrn +45
     place sg13_lv_nmos dummy_out$name [expr {$side > 0 ? $x_end : -$x_end - 0.81}] 0 w $w1 l 0.13 nf 1
 }
 
-# Cascode row: M2 halves over the M1 halves
+# Place the cascode halves over the M1 halves
+# Their contacts cover only the middle fifth of each finger, so the drain
+# and cascode strips run side by side over 2 um instead of 10 um.
 set width2 [expr {$cascode * $pitch + 0.3}]
-set x_m2 [expr {$x_m1 + ($width1 - $width2) / 2}]
-place sg13_lv_nmos m2a [expr {-$x_m2 - $width2}] $y_m2 w $w1 l 0.13 nf $cascode viasrc -45 viadrn +45 diffcov 20
-place sg13_lv_nmos m2b $x_m2 $y_m2 w $w1 l 0.13 nf $cascode viasrc +45 viadrn -45 diffcov 20
+set x_m2b [expr {$x_m1b + ($width1 - $width2) / 2}]
+set x_m2a [expr {-$x_m2b - $width2}]
+place sg13_lv_nmos m2a $x_m2a $y_m2 w $w1 l 0.13 nf $cascode viasrc -45 viadrn +45 diffcov 20
+place sg13_lv_nmos m2b $x_m2b $y_m2 w $w1 l 0.13 nf $cascode viasrc +45 viadrn -45 diffcov 20
 
-# Capacitors and gate bias resistor
+# Place the capacitors and the gate bias resistor
+# The kit's MIM generator stops at 30 um a side; C1 lifts that limit, and
+# the deck allows MIMs up to 5625 um2.
 set c1 [expr {44.0 + 1.2}]
 set c4 [expr {25.6 + 1.2}]
 set c3 [expr {16.8 + 1.2}]
@@ -117,28 +125,25 @@ place cap_cmim c3 16.0 $y_c4 w 16.8 l 16.8
 place cap_cmim c2 [expr {-$c1 / 2 - 4.0 - $c2}] [expr {-9.0 - $c2}] w 25.8 l 25.8
 place rppd r1 [expr {-$c1 / 2 - 2.2}] -26.5 w 0.5 l 15.5 bar 0 guard 0
 
-# Input row positions
-set x_m1a [expr {-$x_m1 - $width1}]
-set x_m1b $x_m1
-set x_m2a [expr {-$x_m2 - $width2}]
-set x_m2b $x_m2
+# Draw the guard ring around both rows and tie it to vss
 set ring_x 16.2
 set ring_bottom -2.0
 set ring_top 25.8
-
-# Guard ring tied to vss
-foreach layer {psd metal1} {
-    rect $layer [expr {-$ring_x - 0.6}] [expr {$ring_bottom - 0.6}] [expr {$ring_x + 0.6}] $ring_bottom
-    rect $layer [expr {-$ring_x - 0.6}] $ring_top [expr {$ring_x + 0.6}] [expr {$ring_top + 0.6}]
-    rect $layer [expr {-$ring_x - 0.6}] [expr {$ring_bottom - 0.6}] -$ring_x [expr {$ring_top + 0.6}]
-    rect $layer $ring_x [expr {$ring_bottom - 0.6}] [expr {$ring_x + 0.6}] [expr {$ring_top + 0.6}]
+set outer_x [expr {$ring_x + 0.6}]
+set outer_bottom [expr {$ring_bottom - 0.6}]
+set outer_top [expr {$ring_top + 0.6}]
+foreach side [list \
+        [list -$outer_x $outer_bottom $outer_x $ring_bottom] \
+        [list -$outer_x $ring_top $outer_x $outer_top] \
+        [list -$outer_x $outer_bottom -$ring_x $outer_top] \
+        [list $ring_x $outer_bottom $outer_x $outer_top]] {
+    lassign $side x1 y1 x2 y2
+    rect psd $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
 }
-rect psc [expr {-$ring_x - 0.45}] [expr {$ring_bottom - 0.45}] [expr {$ring_x + 0.45}] [expr {$ring_bottom - 0.15}]
-rect psc [expr {-$ring_x - 0.45}] [expr {$ring_top + 0.15}] [expr {$ring_x + 0.45}] [expr {$ring_top + 0.45}]
-rect psc [expr {-$ring_x - 0.45}] [expr {$ring_bottom - 0.45}] [expr {-$ring_x - 0.15}] [expr {$ring_top + 0.45}]
-rect psc [expr {$ring_x + 0.15}] [expr {$ring_bottom - 0.45}] [expr {$ring_x + 0.45}] [expr {$ring_top + 0.45}]
 
-# Dummies on vss
+# Tie the dummies to the ring
 foreach side {-1 1} {
     dummy_sheet [expr {$side * $x_end}] 0 [expr {$side * ($x_end + 0.81)}] [expr {$w1 + 0.74}]
     rect metal1 [expr {$side * ($x_end + 0.81)}] 4.0 [expr {$side * $ring_x}] 6.0
@@ -146,10 +151,10 @@ foreach side {-1 1} {
     rect metal1 [expr {$side * ($x_d10 + 0.81)}] $ring_bottom [expr {$side * $x_d10}] 0
 }
 
-# M3 source to the dummy sheet
+# Tie the M3 source to the dummy sheet
 rect metal1 -$x_d6 4.5 [expr {$x_m3 + 0.28}] 5.5
 
-# M3 gate and drain to ib, at both ends of the finger
+# Join the M3 gate and drain at both ends of the finger
 foreach y [list $y_m3 [expr {$y_m3 + $w3 + 0.44}]] {
     rect metal1 [expr {$x_m3 + 0.19}] [expr {$y + 0.045}] [expr {$x_m3 + 0.79}] [expr {$y + 0.255}]
     rect metal2 [expr {$x_m3 + 0.305}] [expr {$y + 0.005}] [expr {$x_m3 + 0.76}] [expr {$y + 0.295}]
@@ -157,7 +162,7 @@ foreach y [list $y_m3 [expr {$y_m3 + $w3 + 0.44}]] {
 rect metal1 [expr {$x_m3 + 0.53}] [expr {$y_m3 + 0.045}] [expr {$x_m3 + 0.79}] [expr {$y_m3 + $w3 + 0.695}]
 rect metal2 [expr {$x_m3 + 0.56}] -7.6 [expr {$x_m3 + 0.76}] [expr {$y_m3 + $w3 + 0.735}]
 
-# M1 gates on sense, contacted at both ends
+# Feed the M1 gates from both ends
 foreach x0 [list $x_m1a $x_m1b] {
     gate_bar $x0 $half 0.005
     gate_bar $x0 $half [expr {$w1 + 0.445}]
@@ -168,7 +173,7 @@ foreach side {-1 1} {
     rect metal3 [expr {$side * 15.6}] [expr {$w1 + 0.445}] [expr {$side * 3.23}] [expr {$w1 + 0.735}]
 }
 
-# M2 gates on vdd
+# Tie the M2 gates to vdd
 foreach x0 [list $x_m2a $x_m2b] {
     gate_bar $x0 $cascode [expr {$y_m2 + 0.005}]
     gate_bar $x0 $cascode [expr {$y_m2 + $w1 + 0.445}]
@@ -179,12 +184,12 @@ foreach side {-1 1} {
 }
 rect metal3 -20.0 [expr {$y_m2 + $w1 + 0.445}] 13.0 [expr {$y_m2 + $w1 + 1.2}]
 
-# Source, cascode and drain sheets on Metal4
+# Spread the source, cascode and drain sheets on Metal4
 foreach x0 [list $x_m1a $x_m1b] {
     rect metal4 $x0 -6.0 [expr {$x0 + $width1}] 5.035
     rect metal4 $x0 5.705 [expr {$x0 + $width1}] 10.2
 }
-rect metal4 [expr {$x_m1a}] -6.0 [expr {$x_m1b + $width1}] -3.0
+rect metal4 $x_m1a -6.0 [expr {$x_m1b + $width1}] -3.0
 foreach x0 [list $x_m2a $x_m2b] {
     rect metal4 $x0 5.705 [expr {$x0 + $width2}] [expr {$y_m2 + 5.035}]
 }
@@ -192,7 +197,7 @@ rect metal4 $x_m2a 11.2 [expr {$x_m2b + $width2}] 13.2
 rect metal4 $x_m2a [expr {$y_m2 + 5.705}] [expr {$x_m2b + $width2}] [expr {$y_m2 + 10.2}]
 rect metal4 -3.0 [expr {$y_m2 + 5.705}] 3.0 [expr {$y_c4 - 1.0}]
 
-# Source and drain buses
+# Collect the source and drain strips
 foreach x0 [list $x_m1a $x_m1b] {
     bus $x0 0 $half 0 lower
     bus $x0 0 $half 1 upper
@@ -202,23 +207,23 @@ bus $x_m2a $y_m2 $cascode 1 upper
 bus $x_m2b $y_m2 $cascode 1 lower
 bus $x_m2b $y_m2 $cascode 0 upper
 
-# Sense from the C1 bottom plate up both sides of the axis
+# Bring sense from the C1 bottom plate up both sides of the axis
 stack -3.5 -9.2 3.5 -8.4 3 5
 foreach side {-1 1} {
     rect metal3 [expr {$side * 3.5}] -9.2 [expr {$side * 2.5}] -1.2
 }
 
-# Drain to the C4 and C3 top plates
+# Take the drain to the C4 and C3 top plates
 stack -3.0 [expr {$y_c4 - 2.4}] 3.0 [expr {$y_c4 - 0.6}] 4 6
 rect metal6 -3.0 [expr {$y_c4 - 4.4}] 3.0 [expr {$y_c4 + 1.5}]
 rect metal6 3.0 [expr {$y_c4 - 4.4}] 18.8 [expr {$y_c4 - 2.6}]
 rect metal6 16.8 [expr {$y_c4 - 4.4}] 18.8 [expr {$y_c4 + 1.5}]
 
-# C3 bottom plate to the ring
+# Tie the C3 bottom plate to the ring
 stack $ring_x $ring_top [expr {$ring_x + 0.6}] [expr {$ring_top + 0.6}] 1 5
 rect metal5 $ring_x $ring_top [expr {$ring_x + 0.6}] [expr {$y_c4 + 0.5}]
 
-# Bias: ib to R1 and the C2 top plate, sense to R1 through the C1 bottom plate
+# Route ib to R1 and the C2 top plate, and sense to R1 through the C1 bottom plate
 set x_r1 [expr {-$c1 / 2 - 2.2}]
 rect metal2 -29.0 -7.6 [expr {$x_m3 + 0.76}] -7.2
 rect metal2 [expr {$x_r1 - 0.1}] -10.515 [expr {$x_r1 + 0.5}] -7.2
@@ -227,12 +232,12 @@ rect metal6 -29.0 -10.5 -27.0 -6.4
 stack [expr {$x_r1 - 0.1}] -26.6 [expr {$x_r1 + 0.6}] -25.9 2 5
 rect metal5 [expr {$x_r1 - 0.1}] -26.6 -22.0 -25.9
 
-# C2 bottom plate to the ring
+# Tie the C2 bottom plate to the ring
 stack [expr {-$ring_x - 0.6}] [expr {$ring_bottom - 0.6}] -$ring_x $ring_bottom 1 5
 rect metal5 -35.0 -9.5 -33.0 $ring_bottom
 rect metal5 -35.0 [expr {$ring_bottom - 0.6}] -$ring_x $ring_bottom
 
-# Ports on metal
+# Label the ports on metal
 rect metal5 -2.0 [expr {$y_c4 + $c4 - 1.0}] 2.0 [expr {$y_c4 + $c4 + 2.0}]
 tag gate_in metal6 0 [expr {$y_c1 + $c1 / 2}]
 tag sense metal3 0 -0.5
