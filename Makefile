@@ -43,6 +43,10 @@ build/gds/%.gds: layout/%.tcl layout/extblock.py
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 	python3 layout/extblock.py $@
 
+# Draw a layout snapshot for the documents
+doc/%_layout.png: build/gds/%.gds layout/snapshot.py
+	python3 layout/snapshot.py $< $@ --width 600 --height 900
+
 # Run the logic testbench and the measurement tests
 test: all rtl-test
 	python3 -m pytest tests -q
