@@ -222,3 +222,42 @@ Calibration run hung in the sweep
    seed and the logic held at constant levels. Its S21 and S11 at tt sample 1
    agreed with the single-process sweep to 9 digits, so it draws the same
    mismatch sample.
+
+Layout
+------
+
+Drain-to-cascode coupling in the drawn core
+   The first extraction of lna_core gave a least Rollett K of 0.42 at
+   12.4 GHz on the core bench at tt, against 1.98 on the schematic. The kit's
+   MOS generator runs Metal1 and Metal2 over the whole length of every source
+   and drain strip, which put 69 fF between drain and casc (M2) and 138 fF
+   between casc and src (M1). Dropping only the drain to casc capacitance in
+   the extracted netlist restored K to 1.5. Fix: the source vias sit on the
+   lower 45% of each finger and the drain vias on the upper 45%, so no Metal2
+   runs beside a strip of the other net, and M2's diffusion contacts cover the
+   middle 20% of each finger. This left 11.7 fF from drain to casc and
+   74 fF from casc to src, and K is 1.37 at tt and 1.32 at ff_cold (extracted,
+   core bench, least over 0.1 to 20 GHz). M1 keeps full contacts because its
+   source resistance is in series with Ls.
+
+Cascode net in two halves
+   The first LVS run found casc as two nets, one for each half of M1 and M2,
+   because each half had its own Metal4 sheet. Fix: a Metal4 bridge between
+   the two rows, on the axis.
+
+MIM generator clipped C1
+   The kit's Magic generator limits cap_cmim to 30 um a side and clips a
+   larger w or l with only a message. C1 is 44 um a side, which the kit's
+   rule deck allows (up to 5625 um2), so the script raises the generator's
+   own wmax and lmax for C1.
+
+TopMetal1 tab too close to the C4 top plate
+   The drain tab that feeds C3 ran 1.4 um below the C4 top plate, under the
+   1.64 um of TM1.b. Fix: the tab runs 3.4 um below it.
+
+Sense capacitance above the estimate (open)
+   The extracted sense net carries 75 fF of wiring capacitance (38 fF to vss,
+   mostly the C1 bottom plate, 18 fF to src and 15 fF to casc) against the
+   20 fF of the schematic estimate. The whole-circuit benches have not been
+   run on the extracted core yet, so the shift of the input resonance and its
+   cover by the tuning range are not known.
