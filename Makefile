@@ -35,6 +35,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
 layout: $(LAYOUTS)
+all: layout
 
 build/gds/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/gds
