@@ -252,8 +252,10 @@ MIM generator clipped C1
    own wmax and lmax for C1.
 
 TopMetal1 tab too close to the C4 top plate
-   The drain tab that feeds C3 ran 1.4 um below the C4 top plate, under the
-   1.64 um of TM1.b. Fix: the tab runs 3.4 um below it.
+   With C3 beside C4, the drain tab that fed C3 ran 1.4 um below the C4 top
+   plate, under the 1.64 um of TM1.b. Fix: C3 sits on the axis between the
+   cascode row and C4, and one TopMetal1 strap on the axis feeds both top
+   plates, which also keeps the output path symmetric.
 
 Sense capacitance above the estimate (open)
    The extracted sense net carries 75 fF of wiring capacitance (38 fF to vss,

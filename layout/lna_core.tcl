@@ -118,10 +118,11 @@ set c4 [expr {25.6 + 1.2}]
 set c3 [expr {16.8 + 1.2}]
 set c2 [expr {25.8 + 1.2}]
 set y_c1 [expr {-9.0 - $c1}]
-set y_c4 29.0
+set y_c3 29.0
+set y_c4 [expr {$y_c3 + $c3 + 2.0}]
 place cap_cmim c1 [expr {-$c1 / 2}] $y_c1 w 44 l 44 wmax 44 lmax 44
 place cap_cmim c4 [expr {-$c4 / 2}] $y_c4 w 25.6 l 25.6
-place cap_cmim c3 16.0 $y_c4 w 16.8 l 16.8
+place cap_cmim c3 [expr {-$c3 / 2}] $y_c3 w 16.8 l 16.8
 place cap_cmim c2 [expr {-$c1 / 2 - 4.0 - $c2}] [expr {-9.0 - $c2}] w 25.8 l 25.8
 place rppd r1 [expr {-$c1 / 2 - 2.2}] -26.5 w 0.5 l 15.5 bar 0 guard 0
 
@@ -195,7 +196,7 @@ foreach x0 [list $x_m2a $x_m2b] {
 }
 rect metal4 $x_m2a 11.2 [expr {$x_m2b + $width2}] 13.2
 rect metal4 $x_m2a [expr {$y_m2 + 5.705}] [expr {$x_m2b + $width2}] [expr {$y_m2 + 10.2}]
-rect metal4 -3.0 [expr {$y_m2 + 5.705}] 3.0 [expr {$y_c4 - 1.0}]
+rect metal4 -3.0 [expr {$y_m2 + 5.705}] 3.0 [expr {$y_c3 - 1.0}]
 
 # Collect the source and drain strips
 foreach x0 [list $x_m1a $x_m1b] {
@@ -213,15 +214,17 @@ foreach side {-1 1} {
     rect metal3 [expr {$side * 3.5}] -9.2 [expr {$side * 2.5}] -1.2
 }
 
-# Take the drain to the C4 and C3 top plates
-stack -3.0 [expr {$y_c4 - 2.4}] 3.0 [expr {$y_c4 - 0.6}] 4 6
-rect metal6 -3.0 [expr {$y_c4 - 4.4}] 3.0 [expr {$y_c4 + 1.5}]
-rect metal6 3.0 [expr {$y_c4 - 4.4}] 18.8 [expr {$y_c4 - 2.6}]
-rect metal6 16.8 [expr {$y_c4 - 4.4}] 18.8 [expr {$y_c4 + 1.5}]
+# Take the drain up the axis to the C3 and C4 top plates
+stack -3.0 [expr {$y_c3 - 2.4}] 3.0 [expr {$y_c3 - 0.6}] 4 6
+rect metal6 -3.0 [expr {$y_c3 - 2.4}] 3.0 [expr {$y_c4 + 1.5}]
 
-# Tie the C3 bottom plate to the ring
-stack $ring_x $ring_top [expr {$ring_x + 0.6}] [expr {$ring_top + 0.6}] 1 5
-rect metal5 $ring_x $ring_top [expr {$ring_x + 0.6}] [expr {$y_c4 + 0.5}]
+# Tie the C3 bottom plate to the ring on both sides
+foreach side {-1 1} {
+    set x1 [expr {$side * 7.0}]
+    set x2 [expr {$side * 8.0}]
+    stack [expr {min($x1, $x2)}] $ring_top [expr {max($x1, $x2)}] [expr {$ring_top + 0.6}] 1 5
+    rect metal5 $x1 $ring_top $x2 [expr {$y_c3 + 0.5}]
+}
 
 # Route ib to R1 and the C2 top plate, and sense to R1 through the C1 bottom plate
 set x_r1 [expr {-$c1 / 2 - 2.2}]
