@@ -1,5 +1,6 @@
 # lna_core layout
 
+# Work in build/gds, because gds write takes only the cell name
 set root [file normalize [file join [file dirname [info script]] ..]]
 file mkdir [file join $root build gds]
 cd [file join $root build gds]
@@ -111,8 +112,8 @@ place sg13_lv_nmos m2a $x_m2a $y_m2 w $w1 l 0.13 nf $cascode viasrc -45 viadrn +
 place sg13_lv_nmos m2b $x_m2b $y_m2 w $w1 l 0.13 nf $cascode viasrc +45 viadrn -45 diffcov 20
 
 # Place the capacitors and the gate bias resistor
-# The kit's MIM generator stops at 30 um a side; C1 lifts that limit, and
-# the deck allows MIMs up to 5625 um2.
+# The kit's MIM generator stops at 30 um a side, so C1 raises its wmax and
+# lmax. The rule deck allows a MIM of up to 5625 um2.
 set c1 [expr {44.0 + 1.2}]
 set c4 [expr {25.6 + 1.2}]
 set c3 [expr {16.8 + 1.2}]
