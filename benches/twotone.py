@@ -29,6 +29,7 @@ DECK = """listune two-tone and compression runs at code {code}
 .include {netlist}
 .include {root}/design/coils.spice
 .include {root}/design/listune.spice
+.include {root}/benches/logic_levels.inc
 .options method=trap reltol=1e-4
 
 .param emf_a=0 emf_b=0 freq_a={freq_a} freq_b={freq_b}
@@ -45,22 +46,18 @@ rsrc emf rfin 50
 cpad rfin 0 100f
 rload rfout 0 50
 
-* Code and logic levels through kit buffers
-vcode0 code0 0 {bit0}
-vcode1 code1 0 {bit1}
-vcode2 code2 0 {bit2}
-vcode3 code3 0 {bit3}
-vlow low 0 0
-xbuf0 b0 code0 vdd vss sg13g2_buf_2
-xbuf1 b1 code1 vdd vss sg13g2_buf_2
-xbuf2 b2 code2 vdd vss sg13g2_buf_2
-xbuf3 b3 code3 vdd vss sg13g2_buf_2
-xbufc clk low vdd vss sg13g2_buf_2
-xbufa sample_a low vdd vss sg13g2_buf_2
-xbufb sample_b low vdd vss sg13g2_buf_2
-xbufs swap low vdd vss sg13g2_buf_2
-xbuff fast low vdd vss sg13g2_buf_2
-xbufd decbuf dec vdd vss sg13g2_buf_2
+* Logic held at the code under test, clock stopped
+vcode0 code0_l 0 {{vdd*bit0}}
+vcode1 code1_l 0 {{vdd*bit1}}
+vcode2 code2_l 0 {{vdd*bit2}}
+vcode3 code3_l 0 {{vdd*bit3}}
+vclk clk_l 0 0
+vrst rst_l 0 0
+vsample_a sample_a_l 0 0
+vsample_b sample_b_l 0 0
+vswap swap_l 0 0
+vfast fast_l 0 0
+vdone done_l 0 0
 
 xdut rfin rfout vdd vss ibias clk b0 b1 b2 b3 sample_a sample_b swap fast dec listune
 
@@ -71,6 +68,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Read the cascode's saturation voltage at the bias point
+alterparam code = {code}
+reset
 op
 print @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss] > vdss.txt
 
@@ -136,10 +135,9 @@ def compression_point(levels_dbm, gains_db, drop_db=1.0):
 
 
 def write_deck(folder, code, runs, vdd):
-    bits = {f"bit{bit}": vdd * ((code >> bit) & 1) for bit in range(4)}
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        root=ROOT, vdd=vdd, freq_a=TONES_HZ[0], freq_b=TONES_HZ[1], code=code,
-                       runs="\n".join(runs), **bits)
+                       runs="\n".join(runs))
     path = os.path.join(folder, f"twotone_{code}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
