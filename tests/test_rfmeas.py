@@ -213,6 +213,33 @@ def test_fold_phase():
 
 # Noise
 
+def test_beta_phase_leaves_out_small_codes():
+    # Code 1 has the largest phase but abs(beta) of 0.04, so code 2 is the worst
+    beta = np.array([0.2 * np.exp(1j * np.radians(1.5)), 0.04 * np.exp(1j * np.radians(60)),
+                     -0.1 * np.exp(-1j * np.radians(3)), -0.2 * np.exp(1j * np.radians(2))])
+    assert rfmeas.beta_phase(beta) == (pytest.approx(3.0, abs=1e-9), 2)
+    assert rfmeas.beta_phase(beta[::-1]) == (pytest.approx(3.0, abs=1e-9), 1)
+    assert rfmeas.beta_phase(beta, floor=0.01)[1] == 1
+
+
+def test_beta_phase_rejects_bad_input():
+    with pytest.raises(MeasurementError, match="no code"):
+        rfmeas.beta_phase(np.array([0.01, -0.02j]))
+    with pytest.raises(MeasurementError):
+        rfmeas.beta_phase(np.array([0.2, np.nan]))
+    with pytest.raises(MeasurementError):
+        rfmeas.beta_phase(np.array([]))
+
+
+def test_least_beta_step():
+    beta = np.array([0.2, 0.15, 0.12, 0.13, -0.1]) + 0.01j
+    assert rfmeas.least_beta_step(beta) == (pytest.approx(-0.01, abs=1e-12), 2)
+    assert rfmeas.least_beta_step(-beta[::-1]) == (pytest.approx(-0.01, abs=1e-12), 1)
+    assert rfmeas.least_beta_step(np.array([0.2, 0.1, -0.1])) == (pytest.approx(0.1), 0)
+    with pytest.raises(MeasurementError):
+        rfmeas.least_beta_step(np.array([0.2]))
+
+
 def test_noise_figure_known_cases():
     assert rfmeas.noise_figure_db(KT0_50) == pytest.approx(10 * math.log10(2), abs=1e-9)
     assert rfmeas.noise_figure_db(0.0) == pytest.approx(0.0, abs=1e-12)
@@ -413,9 +440,15 @@ def test_cli_sparam(tmp_path, reverse):
     assert figures["delta_max"] == pytest.approx(0.66, rel=1e-6)
     assert figures["peak_code"] == position(6)
     assert figures["least_s11_code"] == position(9)
-    assert figures["beta_arg_deg"] == pytest.approx(4.5, abs=1e-4)
-    assert figures["beta_first"] == pytest.approx(0.2 * (1 - 2 * order[0] / 15) * math.cos(math.radians(BETA_DEV_DEG[order[0]])), rel=1e-6)
-    assert figures["beta_last"] == pytest.approx(0.2 * (1 - 2 * order[15] / 15) * math.cos(math.radians(BETA_DEV_DEG[order[15]])), rel=1e-6)
+    assert figures["beta_phase_deg"] == pytest.approx(4.5, abs=1e-4)
+    assert figures["beta_phase_code"] == position(3)
+    beta_real = [0.2 * (1 - 2 * code / 15) * math.cos(math.radians(BETA_DEV_DEG[code])) for code in order]
+    steps = np.array(beta_real[:-1]) - np.array(beta_real[1:])
+    assert figures["beta_step_min"] == pytest.approx(steps.min(), rel=1e-6)
+    assert figures["beta_step_code"] == int(np.argmin(steps))
+    for code in range(16):
+        assert figures[f"beta_code_{position(code)}"] == pytest.approx(beta_real[position(code)], rel=1e-6)
+        assert figures[f"beta_arg_code_{position(code)}_deg"] == pytest.approx(BETA_DEV_DEG[code], abs=1e-4)
     peak_s11 = 10 ** (-19 / 20)
     least_s11 = 10 ** (-24 / 20)
     assert figures["rezin_peak_ohm"] == pytest.approx(50 * (1 + peak_s11) / (1 - peak_s11), rel=1e-6)

@@ -36,7 +36,9 @@ sparam DIR
                     covers 0.1 to 20 GHz
   DIR/sp244_K.txt   S_1_1 S_2_1 S_1_2 S_2_2 (complex) at 2.44 GHz
   DIR/beta_K.txt    beta (complex primary-to-secondary current ratio)
-                    at 2.44 GHz
+                    at 2.44 GHz. beta_phase_deg is the worst abs(arg(beta)),
+                    folded about 0 and 180 degrees, over the codes where
+                    abs(beta) is 0.05 or more.
 
 noise DIR
   DIR/noise_K.txt   sv_in out_total out_tune (real, V^2/Hz) at 2.44 GHz.
@@ -221,6 +223,30 @@ def fold_phase_deg(values):
     """Phase in degrees about the nearer of 0 and 180, from -90 up to 90."""
     angle = np.degrees(np.angle(np.asarray(values, dtype=complex)))
     return (angle + 90) % 180 - 90
+
+
+def beta_phase(beta, floor=BETA_FLOOR):
+    """Worst folded phase of beta in degrees over the codes where abs(beta) reaches floor, and its code."""
+    beta = np.asarray(beta, dtype=complex)
+    if beta.size == 0 or not np.all(np.isfinite(beta)):
+        raise MeasurementError("beta: no values, or a value that is not finite")
+
+    # Leave out the codes near the centre, whose phase is ill-defined
+    tuned = np.nonzero(np.abs(beta) >= floor)[0]
+    if tuned.size == 0:
+        raise MeasurementError(f"beta: no code has |beta| >= {floor}")
+    phase = np.abs(fold_phase_deg(beta[tuned]))
+    worst = int(np.argmax(phase))
+    return float(phase[worst]), int(tuned[worst])
+
+
+def least_beta_step(beta):
+    """Least fall of Re(beta) from one code to the next; negative where beta rises."""
+    beta = np.asarray(beta, dtype=complex)
+    if beta.size < 2 or not np.all(np.isfinite(beta)):
+        raise MeasurementError("beta: fewer than two codes, or a value that is not finite")
+    steps = beta.real[:-1] - beta.real[1:]
+    return float(steps.min()), int(np.argmin(steps))
 
 
 # Noise
@@ -520,11 +546,12 @@ def command_sparam(args):
     s21_db = db20(s21_rf)
     s11_db = db20(s11_rf)
 
-    # Fold beta phase about the real axis
-    tuned = np.abs(beta_rf) >= BETA_FLOOR
-    if not np.any(tuned):
-        raise MeasurementError(f"{folder}: no code has |beta| >= {BETA_FLOOR} at 2.44 GHz")
-    beta_arg = float(np.max(np.abs(fold_phase_deg(beta_rf[tuned]))))
+    # Judge the phase of beta only where the code tunes
+    try:
+        phase_deg, phase_code = beta_phase(beta_rf)
+        step, step_code = least_beta_step(beta_rf)
+    except MeasurementError as error:
+        raise MeasurementError(f"{folder}: {error} at 2.44 GHz") from None
 
     peak = peak_code(s21_db)
     least_s11 = least_code(s11_db)
@@ -536,15 +563,20 @@ def command_sparam(args):
     figures.append(("delta_max", delta_max))
     figures.append(("peak_code", peak))
     figures.append(("least_s11_code", least_s11))
-    figures.append(("beta_arg_deg", beta_arg))
-    figures.append(("beta_first", beta_rf[0].real))
-    figures.append(("beta_last", beta_rf[-1].real))
+    figures.append(("beta_phase_deg", phase_deg))
+    figures.append(("beta_phase_code", phase_code))
+    figures.append(("beta_step_min", step))
+    figures.append(("beta_step_code", step_code))
     figures.append(("rezin_peak_ohm", zin[peak].real))
     figures.append(("rezin_least_ohm", zin[least_s11].real))
     for code in CODES:
         figures.append((f"s21_code_{code}_db", s21_db[code]))
     for code in CODES:
         figures.append((f"s11_code_{code}_db", s11_db[code]))
+    for code in CODES:
+        figures.append((f"beta_code_{code}", beta_rf[code].real))
+    for code in CODES:
+        figures.append((f"beta_arg_code_{code}_deg", fold_phase_deg(beta_rf[code])))
     return figures
 
 
