@@ -17,8 +17,8 @@ C {iopin.sym} -600 -540 0 0 {name=p9 lab=vss}
 T {Unit sources} 0 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=MPD
 l=2u
-w=10u
-ng=10
+w=40u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -27,11 +27,11 @@ C {lab_pin.sym} 20 -930 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -900 0 0 {name=l2 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 -870 0 1 {name=l3 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 -900 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {ten units of 1 uA} -40 -850 0 0 0.2 0.2 {}
+T {ten units of 4 uA} -40 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -900 0 0 {name=MPH
 l=2u
-w=1u
-ng=1
+w=4u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -43,8 +43,8 @@ C {lab_pin.sym} 320 -900 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {half LSB, one unit} 260 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=MP0
 l=2u
-w=2u
-ng=2
+w=8u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -53,11 +53,11 @@ C {lab_pin.sym} 620 -930 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -900 0 0 {name=l10 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 620 -870 0 1 {name=l11 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 620 -900 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {bit 0, 2 uA} 560 -850 0 0 0.2 0.2 {}
+T {bit 0, 8 uA} 560 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -900 0 0 {name=MP1
 l=2u
-w=4u
-ng=4
+w=16u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -66,11 +66,11 @@ C {lab_pin.sym} 920 -930 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 -900 0 0 {name=l14 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 920 -870 0 1 {name=l15 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 920 -900 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {bit 1, 4 uA} 860 -850 0 0 0.2 0.2 {}
+T {bit 1, 16 uA} 860 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -900 0 0 {name=MP2
 l=2u
-w=8u
-ng=8
+w=32u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -79,12 +79,12 @@ C {lab_pin.sym} 1220 -930 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -900 0 0 {name=l18 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1220 -870 0 1 {name=l19 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1220 -900 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {bit 2, 8 uA} 1160 -850 0 0 0.2 0.2 {}
+T {bit 2, 32 uA} 1160 -850 0 0 0.2 0.2 {}
 T {L = 2 um on every unit for matching and output resistance} 0 -820 0 0 0.2 0.2 {}
 T {Magnitude steering} 0 -750 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -650 0 0 {name=MSP0
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -94,10 +94,10 @@ C {lab_pin.sym} 20 -680 0 1 {name=l21 sig_type=std_logic lab=s0}
 C {lab_pin.sym} -20 -650 0 0 {name=l22 sig_type=std_logic lab=b0n}
 C {lab_pin.sym} 20 -620 0 1 {name=l23 sig_type=std_logic lab=p}
 C {lab_pin.sym} 20 -650 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {1 um, small drop and charge} -40 -600 0 0 0.2 0.2 {}
+T {2 um, small drop and charge} -40 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -650 0 0 {name=MSQ0
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -107,10 +107,10 @@ C {lab_pin.sym} 320 -680 0 1 {name=l25 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 280 -650 0 0 {name=l26 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 320 -620 0 1 {name=l27 sig_type=std_logic lab=q}
 C {lab_pin.sym} 320 -650 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {1 um, small drop and charge} 260 -600 0 0 0.2 0.2 {}
+T {2 um, small drop and charge} 260 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -650 0 0 {name=MSP1
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -120,10 +120,10 @@ C {lab_pin.sym} 620 -680 0 1 {name=l29 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 580 -650 0 0 {name=l30 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} 620 -620 0 1 {name=l31 sig_type=std_logic lab=p}
 C {lab_pin.sym} 620 -650 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {1 um, small drop and charge} 560 -600 0 0 0.2 0.2 {}
+T {2 um, small drop and charge} 560 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -650 0 0 {name=MSQ1
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -133,10 +133,10 @@ C {lab_pin.sym} 920 -680 0 1 {name=l33 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 880 -650 0 0 {name=l34 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 920 -620 0 1 {name=l35 sig_type=std_logic lab=q}
 C {lab_pin.sym} 920 -650 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {1 um, small drop and charge} 860 -600 0 0 0.2 0.2 {}
+T {2 um, small drop and charge} 860 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -650 0 0 {name=MSP2
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -146,10 +146,10 @@ C {lab_pin.sym} 1220 -680 0 1 {name=l37 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1180 -650 0 0 {name=l38 sig_type=std_logic lab=b2n}
 C {lab_pin.sym} 1220 -620 0 1 {name=l39 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1220 -650 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {1 um, small drop and charge} 1160 -600 0 0 0.2 0.2 {}
+T {2 um, small drop and charge} 1160 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -650 0 0 {name=MSQ2
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -159,12 +159,12 @@ C {lab_pin.sym} 1520 -680 0 1 {name=l41 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1480 -650 0 0 {name=l42 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1520 -620 0 1 {name=l43 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1520 -650 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {1 um, small drop and charge} 1460 -600 0 0 0.2 0.2 {}
-T {p carries code[2:0] times 2 uA, q the rest of 14 uA} 0 -570 0 0 0.2 0.2 {}
+T {2 um, small drop and charge} 1460 -600 0 0 0.2 0.2 {}
+T {p carries code[2:0] times 8 uA, q the rest of 56 uA} 0 -570 0 0 0.2 0.2 {}
 T {Sign steering} 0 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MGPN
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -174,10 +174,10 @@ C {lab_pin.sym} 20 -430 0 1 {name=l45 sig_type=std_logic lab=p}
 C {lab_pin.sym} -20 -400 0 0 {name=l46 sig_type=std_logic lab=b3n}
 C {lab_pin.sym} 20 -370 0 1 {name=l47 sig_type=std_logic lab=vtune_n}
 C {lab_pin.sym} 20 -400 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {2 um, up to 14 uA} -40 -350 0 0 0.2 0.2 {}
+T {4 um, up to 56 uA} -40 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MGPD
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -190,7 +190,7 @@ C {lab_pin.sym} 320 -400 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {matches MGPN} 260 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MGQP
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -203,7 +203,7 @@ C {lab_pin.sym} 620 -400 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {matches MGPN} 560 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MGQD
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -216,7 +216,7 @@ C {lab_pin.sym} 920 -400 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {matches MGPN} 860 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MGHN
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -226,10 +226,10 @@ C {lab_pin.sym} 1220 -430 0 1 {name=l61 sig_type=std_logic lab=half}
 C {lab_pin.sym} 1180 -400 0 0 {name=l62 sig_type=std_logic lab=b3n}
 C {lab_pin.sym} 1220 -370 0 1 {name=l63 sig_type=std_logic lab=vtune_n}
 C {lab_pin.sym} 1220 -400 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {1 uA only} 1160 -350 0 0 0.2 0.2 {}
+T {4 uA only} 1160 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=MGHP
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -239,11 +239,11 @@ C {lab_pin.sym} 1520 -430 0 1 {name=l65 sig_type=std_logic lab=half}
 C {lab_pin.sym} 1480 -400 0 0 {name=l66 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1520 -370 0 1 {name=l67 sig_type=std_logic lab=vtune_p}
 C {lab_pin.sym} 1520 -400 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {1 uA only} 1460 -350 0 0 0.2 0.2 {}
+T {4 uA only} 1460 -350 0 0 0.2 0.2 {}
 T {Loads, pull-downs and reference} 0 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MLP
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -253,10 +253,10 @@ C {lab_pin.sym} 20 -180 0 1 {name=l69 sig_type=std_logic lab=vtune_p}
 C {lab_pin.sym} -20 -150 0 0 {name=l70 sig_type=std_logic lab=vtune_p}
 C {lab_pin.sym} 20 -120 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -150 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {unit of the 27 um tuning mirror} -40 -100 0 0 0.2 0.2 {}
+T {4 uA a unit, so the 20 ns sample sees a settled node} -40 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=MLN
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -266,10 +266,10 @@ C {lab_pin.sym} 320 -180 0 1 {name=l73 sig_type=std_logic lab=vtune_n}
 C {lab_pin.sym} 280 -150 0 0 {name=l74 sig_type=std_logic lab=vtune_n}
 C {lab_pin.sym} 320 -120 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -150 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {unit of the 27 um tuning mirror} 260 -100 0 0 0.2 0.2 {}
+T {4 uA a unit, so the 20 ns sample sees a settled node} 260 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=MLD
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -280,32 +280,32 @@ C {lab_pin.sym} 580 -150 0 0 {name=l78 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 620 -120 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -150 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {keeps p and q near the load voltage} 560 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MPDP
-l=0.13u
-w=1u
-ng=1
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=MKP
+l=2u
+w=4u
+ng=4
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -180 0 1 {name=l81 sig_type=std_logic lab=vtune_p}
-C {lab_pin.sym} 880 -150 0 0 {name=l82 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 920 -120 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 -150 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {about 1 kohm, clears 0.5 pF fast} 860 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=MPDN
-l=0.13u
-w=1u
-ng=1
+C {lab_pin.sym} 920 -180 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 -150 0 0 {name=l82 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 920 -120 0 1 {name=l83 sig_type=std_logic lab=vtune_p}
+C {lab_pin.sym} 920 -150 0 1 {name=l84 sig_type=std_logic lab=vdd}
+T {keeps the off side at its half-step level} 860 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MKN
+l=2u
+w=4u
+ng=4
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -180 0 1 {name=l85 sig_type=std_logic lab=vtune_n}
-C {lab_pin.sym} 1180 -150 0 0 {name=l86 sig_type=std_logic lab=b3n}
-C {lab_pin.sym} 1220 -120 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 -150 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {matches MPDP} 1160 -100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -180 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 -150 0 0 {name=l86 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1220 -120 0 1 {name=l87 sig_type=std_logic lab=vtune_n}
+C {lab_pin.sym} 1220 -150 0 1 {name=l88 sig_type=std_logic lab=vdd}
+T {matches MKP} 1160 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MNREF
 l=2u
 w=20u
@@ -321,8 +321,8 @@ C {lab_pin.sym} 1520 -150 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {50 uA, pin at 0.33 to 0.45 V} 1460 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -150 0 0 {name=MNM
 l=2u
-w=3.75u
-ng=1
+w=15u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -331,7 +331,7 @@ C {lab_pin.sym} 1820 -180 0 1 {name=l93 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1780 -150 0 0 {name=l94 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1820 -120 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -150 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {10 uA, trimmed below 1/5 for the higher drain voltage} 1760 -100 0 0 0.2 0.2 {}
+T {40 uA, trimmed below 4/5 for the higher drain voltage} 1760 -100 0 0 0.2 0.2 {}
 T {Input inverters} 0 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MIP0
 l=0.13u

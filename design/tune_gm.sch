@@ -130,6 +130,29 @@ C {lab_pin.sym} 820 820 0 0 {name=l56 lab=gate_n}
 C {lab_pin.sym} 860 850 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 860 820 0 0 {name=l58 lab=vss}
 
+T {switch charge cancel} 1000 700 0 0 0.25 0.25 {}
+T {half-size dummies on the gate nodes, driven by fast inverted} 1000 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 820 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 790 0 0 {name=l65 lab=gate_p}
+C {lab_pin.sym} 1020 820 0 0 {name=l66 lab=fast_n}
+C {lab_pin.sym} 1060 850 0 0 {name=l67 lab=gate_p}
+C {lab_pin.sym} 1060 820 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 820 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 790 0 0 {name=l69 lab=gate_n}
+C {lab_pin.sym} 1180 820 0 0 {name=l70 lab=fast_n}
+C {lab_pin.sym} 1220 850 0 0 {name=l71 lab=gate_n}
+C {lab_pin.sym} 1220 820 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 820 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 790 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 1340 820 0 0 {name=l74 lab=fast}
+C {lab_pin.sym} 1380 850 0 0 {name=l75 lab=fast_n}
+C {lab_pin.sym} 1380 820 0 0 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 820 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 790 0 0 {name=l77 lab=fast_n}
+C {lab_pin.sym} 1500 820 0 0 {name=l78 lab=fast}
+C {lab_pin.sym} 1540 850 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 1540 820 0 0 {name=l80 lab=vss}
+
 T {estimated wire loads} 200 940 0 0 0.25 0.25 {}
 C {capa.sym} 240 1040 0 0 {name=C10 m=1 value=10f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 240 1010 0 0 {name=l59 lab=cgs}
