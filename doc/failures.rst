@@ -55,6 +55,42 @@ Phase of beta (open)
    260 fF) instead of 6 to 10 GHz, and the sink resistor leaves too little
    headroom for a larger current at 1.08 V.
 
+   Further attempts, each a SPICE copy of tune_gm run at tt over codes 0, 3,
+   7, 8, 12 and 15 with the sparam and noise benches' sources (schematic):
+
+   - A transistor sink (80 um, 1 mA) with the common-gate device at 60 um.
+     The sink sat at 0.14 V against a saturation voltage of 0.18 V, and the
+     bias cell's reference noise, mirrored 26 times into the sink, was
+     53 % of the output noise (NF 5.7 dB at code 0, 7.0 dB at code 15).
+     With the sink gate filtered (40 kohm, 2 pF) and the source raised to
+     0.21 V, NF was still 4.1 to 5.2 dB: the sink's own gm (11 mS) equals the
+     common-gate gm, and both noises reach the gate through the sense
+     capacitor. At the same headroom a resistor carries the same current
+     with half the noise current, so the sink stays a resistor.
+   - A poly sink of 140 ohm at 1.24 to 1.5 mA (80 um common-gate device,
+     replica and sink resistors in a 30:1 ratio). The positive codes came
+     within 3 to 6 degrees (pole near 6 GHz) and NF fell to 2.4 to 2.7 dB
+     at codes 0 to 8, but at ss_cold the common-gate drain sat 0.09 V above
+     its source against a saturation voltage of 0.16 V.
+   - Linear steering from the DAC currents (two diodes in the ratio of the
+     steering pair, fed with 4 I_p and a fixed current less 4 I_p). The
+     short-channel mirrors (L = 0.13 um) and the drain-voltage difference
+     between the diodes and the pair gave 8.6 uA for 4 uA, so code 7 still
+     steered a quarter of the current into the primary. The diode gates sat
+     at 1.03 V at tt, which leaves no headroom for their feeds at 1.08 V.
+   - The common-source path. Driven from the common-gate source, whose
+     impedance is now 1/(21 mS), M8 needs about 15 mS for beta = -0.2 and
+     put 29 to 42 % of the output noise into the primary at code 15 (NF
+     4.4 dB at tt). Its output conductance, which the 45 ohm induced in the
+     primary drives, gave -0.05j in beta; a cascode turned this into +0.03j.
+     The capacitance on the primary node (steering and common-source
+     drains, winding capacitance) adds a real beta of about +0.07 at the
+     centre codes, so the zero crossing moved to code 12.
+
+   The committed cell keeps the first cut's RF path. Its beta_phase figure is
+   55.7 degrees at tt, 76.2 at ss_hot, 59.3 at ss_cold and 50.1 at ff_cold
+   (bench sparam, schematic).
+
 Tuning DAC
 ----------
 
@@ -65,6 +101,19 @@ Code settling (open)
    must charge the new output from 1 uA. The gate node of the positive path
    was cut from 0.5 pF to 0.1 pF. The whole-circuit search is judged with
    this settling by the row search_loss.
+
+   The dac bench now loads the DAC with tune_gm and reads each gate node at
+   the sample instant (20 ns after the code changes). With the first cut the
+   worst error was 364 % of the settled step at tt, at code 9, because the
+   code 7 to 8 step charged vtune_n from 0 V with 1 uA. Each side now keeps
+   its half step (a permanent unit source in place of the pull-down), so
+   the off side stays at its half-step level, and every current is four
+   times larger. That gave 15 to 23 % at every step. With the fast switch
+   held closed the error was under 0.3 % at every step, so the rest was the
+   switch's charge on the gate nodes. Half-size dummy switches driven by
+   fast inverted brought it to 2.4 % at tt, 2.6 % at ff_cold, 11.0 % at
+   ss_hot and 49 % at ss_cold (code 14 to 15), against 1 % (row
+   dac_error, open).
 
 Full scale spreads over corners
    The full scale is 13.7 uA at ss_cold and 16.1 uA at ff_cold against 15 uA
