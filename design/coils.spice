@@ -7,18 +7,26 @@
 .param coil_f0=2.44e9
 
 * Input transformer
-* L2 6 nH with Ls resonates the M1 gate near 2.44 GHz with an input Q near 1.
+* L2 6.15 nH with Ls resonates the M1 gate with an input Q near 1. It puts
+* the least-S11 frequency of codes 7 and 8 at 2.52 GHz on the schematic at tt,
+* 3.4 % above 2.44 GHz, for the capacitance that extraction will add. The
+* estimate, not yet extracted: about 70 fF more on the M1 gate and sense nets
+* (gate fingers and their strap, the sense capacitor's top-plate route). Seen
+* through the 3 pF DC block that adds about 43 fF to the 0.6 pF of the loop,
+* so f0 falls by about 3.5 %.
 * L1 4 nH with k = 0.6 gives omega*M near 45 ohm, so beta of +-0.2 moves f0 by
 * about +-4 %. The winding capacitance of 50 fF is split between the two ends.
-* The dots are on sec_in and pri_hot.
+* The dots are on sec_in and pri_hot. The cold end of the primary must face
+* the gate end of the secondary: the other way round the swing on pri_hot
+* couples into the gate and adds a fixed beta of about +0.035.
 .subckt transformer sec_in sec_out pri_hot pri_cold
-L2 sec_in sec_mid 6n
-R2 sec_mid sec_out {coil_rscale*6.2832*coil_f0*6n/10}
+L2 sec_in sec_mid 6.15n
+R2 sec_mid sec_out {coil_rscale*6.2832*coil_f0*6.15n/10}
 L1 pri_mid pri_cold 4n
 R1 pri_hot pri_mid {coil_rscale*6.2832*coil_f0*4n/10}
 K1 L2 L1 0.6
-Cw1 sec_in pri_cold 25f
-Cw2 sec_out pri_hot 25f
+Cw1 sec_in pri_hot 25f
+Cw2 sec_out pri_cold 25f
 .ends transformer
 
 * Degeneration coil

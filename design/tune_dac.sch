@@ -242,7 +242,7 @@ C {lab_pin.sym} 1520 -400 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {4 uA only} 1460 -350 0 0 0.2 0.2 {}
 T {Loads, pull-downs and reference} 0 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MLP
-l=0.13u
+l=0.5u
 w=4u
 ng=1
 m=1
@@ -253,7 +253,7 @@ C {lab_pin.sym} 20 -180 0 1 {name=l69 sig_type=std_logic lab=vtune_p}
 C {lab_pin.sym} -20 -150 0 0 {name=l70 sig_type=std_logic lab=vtune_p}
 C {lab_pin.sym} 20 -120 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -150 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {4 uA a unit, so the 20 ns sample sees a settled node} -40 -100 0 0 0.2 0.2 {}
+T {L = 0.5 um to match the tune_gm mirror} -40 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=MLN
 l=0.13u
 w=4u
@@ -295,8 +295,8 @@ C {lab_pin.sym} 920 -150 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {keeps the off side at its half-step level} 860 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MKN
 l=2u
-w=4u
-ng=4
+w=12u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -305,7 +305,7 @@ C {lab_pin.sym} 1220 -180 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -150 0 0 {name=l86 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1220 -120 0 1 {name=l87 sig_type=std_logic lab=vtune_n}
 C {lab_pin.sym} 1220 -150 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {matches MKP} 1160 -100 0 0 0.2 0.2 {}
+T {three units, which also trims the centre of the range} 1160 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MNREF
 l=2u
 w=20u

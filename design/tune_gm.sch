@@ -6,8 +6,8 @@ S {}
 E {}
 T {Tuning transconductor} 0 -420 0 0 0.6 0.6 {}
 T {The sense capacitor into the common-gate source carries a copy of the M1 gate current.} 0 -370 0 0 0.3 0.3 {}
-T {The common-gate path drives the primary in phase and the common-source path inverted.} 0 -345 0 0 0.3 0.3 {}
-T {Wire load capacitors C10 to C12 are estimates and go once the cell is drawn.} 0 -320 0 0 0.3 0.3 {}
+T {M1A passes its share of it into the primary, M1B the rest into vdd, and M8 drives the primary inverted.} 0 -345 0 0 0.3 0.3 {}
+T {Wire load capacitors C10 and C12 are estimates and go once the cell is drawn.} 0 -320 0 0 0.3 0.3 {}
 
 C {iopin.sym} 40 -260 0 0 {name=p1 lab=sense}
 C {iopin.sym} 40 -230 0 0 {name=p2 lab=pri}
@@ -19,147 +19,171 @@ C {iopin.sym} 40 -80 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 40 -50 0 0 {name=p8 lab=vss}
 
 T {sense capacitor} 200 -20 0 0 0.25 0.25 {}
-T {250 fF, about a quarter of the gate} 200 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 240 100 0 0 {name=C1 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+T {12 um square, with Cs+Cp sets the source pole} 200 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 240 100 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 240 70 0 0 {name=l1 lab=sense}
 C {lab_pin.sym} 240 130 0 0 {name=l2 lab=cgs}
 
-T {common-gate device} 400 -20 0 0 0.25 0.25 {}
-T {200 uA, source pole near 6 GHz} 400 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 100 0 0 {name=M1 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 70 0 0 {name=l3 lab=cgd}
-C {lab_pin.sym} 420 100 0 0 {name=l4 lab=ib}
+T {common-gate pair} 400 -20 0 0 0.25 0.25 {}
+T {1.4 mA in all, source pole near 7 GHz} 400 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 100 0 0 {name=M1A l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 70 0 0 {name=l3 lab=pri}
+C {lab_pin.sym} 420 100 0 0 {name=l4 lab=stp}
 C {lab_pin.sym} 460 130 0 0 {name=l5 lab=cgs}
 C {lab_pin.sym} 460 100 0 0 {name=l6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M1B l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 70 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 580 100 0 0 {name=l8 lab=stn}
+C {lab_pin.sym} 620 130 0 0 {name=l9 lab=cgs}
+C {lab_pin.sym} 620 100 0 0 {name=l10 lab=vss}
 
-T {source sink} 600 -20 0 0 0.25 0.25 {}
-T {resistor, less noise than a mirror} 600 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 100 0 0 {name=R1 w=1e-6 l=2.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 70 0 0 {name=l7 lab=cgs}
-C {lab_pin.sym} 640 130 0 0 {name=l8 lab=vss}
+T {source resistor} 760 -20 0 0 0.25 0.25 {}
+T {0.25 V; a sink of the same headroom is twice as noisy} 760 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 100 0 0 {name=R1 w=1e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 70 0 0 {name=l11 lab=cgs}
+C {lab_pin.sym} 800 130 0 0 {name=l12 lab=vss}
 
-T {gate bias replica} 800 -20 0 0 0.25 0.25 {}
-T {a quarter of M1 and R1 at 50 uA} 800 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 100 0 0 {name=M2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 70 0 0 {name=l9 lab=ib}
-C {lab_pin.sym} 820 100 0 0 {name=l10 lab=ib}
-C {lab_pin.sym} 860 130 0 0 {name=l11 lab=rep}
-C {lab_pin.sym} 860 100 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 100 0 0 {name=R2 w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 70 0 0 {name=l13 lab=rep}
-C {lab_pin.sym} 1000 130 0 0 {name=l14 lab=vss}
+T {steering diodes} 200 220 0 0 0.25 0.25 {}
+T {1/25 of the pair, so the pair splits its current as the diodes do} 200 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 340 0 0 {name=MD1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 310 0 0 {name=l13 lab=stp}
+C {lab_pin.sym} 220 340 0 0 {name=l14 lab=stp}
+C {lab_pin.sym} 260 370 0 0 {name=l15 lab=sst}
+C {lab_pin.sym} 260 340 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 340 0 0 {name=MD2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 310 0 0 {name=l17 lab=stn}
+C {lab_pin.sym} 380 340 0 0 {name=l18 lab=stn}
+C {lab_pin.sym} 420 370 0 0 {name=l19 lab=sst}
+C {lab_pin.sym} 420 340 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/rppd.sym} 560 340 0 0 {name=RS w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 310 0 0 {name=l21 lab=sst}
+C {lab_pin.sym} 560 370 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 340 0 0 {name=CP model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 310 0 0 {name=l23 lab=stp}
+C {lab_pin.sym} 720 370 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 880 340 0 0 {name=CN model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 880 310 0 0 {name=l25 lab=stn}
+C {lab_pin.sym} 880 370 0 0 {name=l26 lab=vss}
+T {2 pF each, the common-gate gates are AC ground} 680 400 0 0 0.2 0.2 {}
 
-T {gate bypass} 1160 -20 0 0 0.25 0.25 {}
-T {2 pF keeps replica noise off the gate} 1160 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 70 0 0 {name=l15 lab=ib}
-C {lab_pin.sym} 1200 130 0 0 {name=l16 lab=vss}
+T {diode feeds} 200 460 0 0 0.25 0.25 {}
+T {MD1 takes the DAC current, MD2 64 uA less it} 200 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 580 0 0 {name=M11 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 550 0 0 {name=l27 lab=ib}
+C {lab_pin.sym} 220 580 0 0 {name=l28 lab=ib}
+C {lab_pin.sym} 260 610 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 260 580 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 580 0 0 {name=M12 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 550 0 0 {name=l31 lab=pb}
+C {lab_pin.sym} 380 580 0 0 {name=l32 lab=ib}
+C {lab_pin.sym} 420 610 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} 420 580 0 0 {name=l34 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 580 0 0 {name=M13 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 550 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 540 580 0 0 {name=l36 lab=pb}
+C {lab_pin.sym} 580 610 0 0 {name=l37 lab=pb}
+C {lab_pin.sym} 580 580 0 0 {name=l38 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 580 0 0 {name=MPF l=1u w=10.24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 550 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 700 580 0 0 {name=l40 lab=pb}
+C {lab_pin.sym} 740 610 0 0 {name=l41 lab=stn}
+C {lab_pin.sym} 740 580 0 0 {name=l42 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 580 0 0 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 550 0 0 {name=l43 lab=pa}
+C {lab_pin.sym} 860 580 0 0 {name=l44 lab=gate_p}
+C {lab_pin.sym} 900 610 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 900 580 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 580 0 0 {name=MPA l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 550 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 1020 580 0 0 {name=l48 lab=pa}
+C {lab_pin.sym} 1060 610 0 0 {name=l49 lab=pa}
+C {lab_pin.sym} 1060 580 0 0 {name=l50 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 580 0 0 {name=MPB l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 550 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 1180 580 0 0 {name=l52 lab=pa}
+C {lab_pin.sym} 1220 610 0 0 {name=l53 lab=stp}
+C {lab_pin.sym} 1220 580 0 0 {name=l54 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 580 0 0 {name=M6B l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 550 0 0 {name=l55 lab=stn}
+C {lab_pin.sym} 1340 580 0 0 {name=l56 lab=gate_p}
+C {lab_pin.sym} 1380 610 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 1380 580 0 0 {name=l58 lab=vss}
+T {L = 0.5 um to 1 um, so the mirrors hold at 4 uA} 200 640 0 0 0.2 0.2 {}
 
-T {steering pair} 200 220 0 0 0.25 0.25 {}
-T {M3 to the primary, M4 to vdd} 200 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 340 0 0 {name=M3 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 310 0 0 {name=l17 lab=pri}
-C {lab_pin.sym} 220 340 0 0 {name=l18 lab=steer_ref}
-C {lab_pin.sym} 260 370 0 0 {name=l19 lab=cgd}
-C {lab_pin.sym} 260 340 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 340 0 0 {name=M4 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 310 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 420 340 0 0 {name=l22 lab=steer}
-C {lab_pin.sym} 460 370 0 0 {name=l23 lab=cgd}
-C {lab_pin.sym} 460 340 0 0 {name=l24 lab=vss}
+T {vtune_p filter} 200 700 0 0 0.25 0.25 {}
+T {40 kohm into 0.1 pF, shorted while fast is high} 200 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 240 820 0 0 {name=R5 w=0.5e-6 l=12.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 790 0 0 {name=l59 lab=vtune_p}
+C {lab_pin.sym} 240 850 0 0 {name=l60 lab=gate_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 820 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 790 0 0 {name=l61 lab=vtune_p}
+C {lab_pin.sym} 380 820 0 0 {name=l62 lab=fast}
+C {lab_pin.sym} 420 850 0 0 {name=l63 lab=gate_p}
+C {lab_pin.sym} 420 820 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 560 820 0 0 {name=C4 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 560 790 0 0 {name=l65 lab=gate_p}
+C {lab_pin.sym} 560 850 0 0 {name=l66 lab=vss}
 
-T {steering reference} 600 220 0 0 0.25 0.25 {}
-T {0.875 vdd, the centre of the + range} 600 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 340 0 0 {name=R3 w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 310 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 640 370 0 0 {name=l26 lab=steer_ref}
-C {sg13g2_pr/rhigh.sym} 800 340 0 0 {name=R4 w=0.5e-6 l=10.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 310 0 0 {name=l27 lab=steer_ref}
-C {lab_pin.sym} 800 370 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 960 340 0 0 {name=C3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 310 0 0 {name=l29 lab=steer_ref}
-C {lab_pin.sym} 960 370 0 0 {name=l30 lab=vss}
+T {vtune_n filter} 720 700 0 0 0.25 0.25 {}
+T {40 kohm, shorted while fast is high} 720 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 760 820 0 0 {name=R7 w=0.5e-6 l=12.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 790 0 0 {name=l67 lab=vtune_n}
+C {lab_pin.sym} 760 850 0 0 {name=l68 lab=gate_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 820 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 790 0 0 {name=l69 lab=vtune_n}
+C {lab_pin.sym} 900 820 0 0 {name=l70 lab=fast}
+C {lab_pin.sym} 940 850 0 0 {name=l71 lab=gate_n}
+C {lab_pin.sym} 940 820 0 0 {name=l72 lab=vss}
 
-T {vtune_p filter} 200 460 0 0 0.25 0.25 {}
-T {40 kohm into 0.1 pF, shorted while fast is high} 200 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 240 580 0 0 {name=R5 w=0.5e-6 l=12.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 240 550 0 0 {name=l31 lab=vtune_p}
-C {lab_pin.sym} 240 610 0 0 {name=l32 lab=gate_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 580 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 550 0 0 {name=l33 lab=vtune_p}
-C {lab_pin.sym} 420 580 0 0 {name=l34 lab=fast}
-C {lab_pin.sym} 460 610 0 0 {name=l35 lab=gate_p}
-C {lab_pin.sym} 460 580 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 640 580 0 0 {name=C4 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 550 0 0 {name=l37 lab=gate_p}
-C {lab_pin.sym} 640 610 0 0 {name=l38 lab=vss}
+T {switch charge cancel} 1080 700 0 0 0.25 0.25 {}
+T {half-size dummies on the gate nodes, driven by fast inverted} 1080 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 820 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 790 0 0 {name=l73 lab=gate_p}
+C {lab_pin.sym} 1100 820 0 0 {name=l74 lab=fast_n}
+C {lab_pin.sym} 1140 850 0 0 {name=l75 lab=gate_p}
+C {lab_pin.sym} 1140 820 0 0 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 820 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 790 0 0 {name=l77 lab=gate_n}
+C {lab_pin.sym} 1260 820 0 0 {name=l78 lab=fast_n}
+C {lab_pin.sym} 1300 850 0 0 {name=l79 lab=gate_n}
+C {lab_pin.sym} 1300 820 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 820 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 790 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 1420 820 0 0 {name=l82 lab=fast}
+C {lab_pin.sym} 1460 850 0 0 {name=l83 lab=fast_n}
+C {lab_pin.sym} 1460 820 0 0 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 820 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 790 0 0 {name=l85 lab=fast_n}
+C {lab_pin.sym} 1580 820 0 0 {name=l86 lab=fast}
+C {lab_pin.sym} 1620 850 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1620 820 0 0 {name=l88 lab=vss}
 
-T {level shift} 800 460 0 0 0.25 0.25 {}
-T {4 times the DAC diode into 4.7 kohm} 800 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 580 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 550 0 0 {name=l39 lab=steer}
-C {lab_pin.sym} 820 580 0 0 {name=l40 lab=gate_p}
-C {lab_pin.sym} 860 610 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} 860 580 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 580 0 0 {name=R6 w=0.5e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 550 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1000 610 0 0 {name=l44 lab=steer}
-C {sg13g2_pr/cap_cmim.sym} 1160 580 0 0 {name=C5 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1160 550 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 1160 610 0 0 {name=l46 lab=steer}
+T {common-source path} 200 940 0 0 0.25 0.25 {}
+T {15 times the DAC diode, gate AC-coupled from cgs, cascoded so its conductance does not load the primary} 200 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 240 1060 0 0 {name=C6 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 240 1030 0 0 {name=l89 lab=cgs}
+C {lab_pin.sym} 240 1090 0 0 {name=l90 lab=gate_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1060 0 0 {name=M8 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1030 0 0 {name=l91 lab=csd}
+C {lab_pin.sym} 380 1060 0 0 {name=l92 lab=gate_n}
+C {lab_pin.sym} 420 1090 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 420 1060 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1060 0 0 {name=M8C l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1030 0 0 {name=l95 lab=pri}
+C {lab_pin.sym} 540 1060 0 0 {name=l96 lab=vdd}
+C {lab_pin.sym} 580 1090 0 0 {name=l97 lab=csd}
+C {lab_pin.sym} 580 1060 0 0 {name=l98 lab=vss}
 
-T {vtune_n filter} 200 700 0 0 0.25 0.25 {}
-T {40 kohm, shorted while fast is high} 200 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 240 820 0 0 {name=R7 w=0.5e-6 l=12.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 240 790 0 0 {name=l47 lab=vtune_n}
-C {lab_pin.sym} 240 850 0 0 {name=l48 lab=gate_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 820 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 790 0 0 {name=l49 lab=vtune_n}
-C {lab_pin.sym} 420 820 0 0 {name=l50 lab=fast}
-C {lab_pin.sym} 460 850 0 0 {name=l51 lab=gate_n}
-C {lab_pin.sym} 460 820 0 0 {name=l52 lab=vss}
+T {quadrature trim} 720 940 0 0 0.25 0.25 {}
+T {4 kohm to vdd cancels the quadrature part of beta that the winding capacitance leaves} 720 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 760 1060 0 0 {name=RQ w=0.5e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 1030 0 0 {name=l99 lab=pri}
+C {lab_pin.sym} 760 1090 0 0 {name=l100 lab=vdd}
 
-T {common-source path} 600 700 0 0 0.25 0.25 {}
-T {30 times the DAC diode, gate AC-coupled from cgs} 600 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 820 0 0 {name=C6 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 790 0 0 {name=l53 lab=cgs}
-C {lab_pin.sym} 640 850 0 0 {name=l54 lab=gate_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 820 0 0 {name=M8 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 790 0 0 {name=l55 lab=pri}
-C {lab_pin.sym} 820 820 0 0 {name=l56 lab=gate_n}
-C {lab_pin.sym} 860 850 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} 860 820 0 0 {name=l58 lab=vss}
-
-T {switch charge cancel} 1000 700 0 0 0.25 0.25 {}
-T {half-size dummies on the gate nodes, driven by fast inverted} 1000 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 820 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 790 0 0 {name=l65 lab=gate_p}
-C {lab_pin.sym} 1020 820 0 0 {name=l66 lab=fast_n}
-C {lab_pin.sym} 1060 850 0 0 {name=l67 lab=gate_p}
-C {lab_pin.sym} 1060 820 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 820 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 790 0 0 {name=l69 lab=gate_n}
-C {lab_pin.sym} 1180 820 0 0 {name=l70 lab=fast_n}
-C {lab_pin.sym} 1220 850 0 0 {name=l71 lab=gate_n}
-C {lab_pin.sym} 1220 820 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 820 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 790 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 1340 820 0 0 {name=l74 lab=fast}
-C {lab_pin.sym} 1380 850 0 0 {name=l75 lab=fast_n}
-C {lab_pin.sym} 1380 820 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 820 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1540 790 0 0 {name=l77 lab=fast_n}
-C {lab_pin.sym} 1500 820 0 0 {name=l78 lab=fast}
-C {lab_pin.sym} 1540 850 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 1540 820 0 0 {name=l80 lab=vss}
-
-T {estimated wire loads} 200 940 0 0 0.25 0.25 {}
-C {capa.sym} 240 1040 0 0 {name=C10 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 240 1010 0 0 {name=l59 lab=cgs}
-C {lab_pin.sym} 240 1070 0 0 {name=l60 lab=vss}
-C {capa.sym} 440 1040 0 0 {name=C11 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 440 1010 0 0 {name=l61 lab=cgd}
-C {lab_pin.sym} 440 1070 0 0 {name=l62 lab=vss}
-C {capa.sym} 640 1040 0 0 {name=C12 m=1 value=15f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 640 1010 0 0 {name=l63 lab=pri}
-C {lab_pin.sym} 640 1070 0 0 {name=l64 lab=vss}
+T {estimated wire loads} 200 1180 0 0 0.25 0.25 {}
+C {capa.sym} 240 1280 0 0 {name=C10 m=1 value=10f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 240 1250 0 0 {name=l101 lab=cgs}
+C {lab_pin.sym} 240 1310 0 0 {name=l102 lab=vss}
+C {capa.sym} 440 1280 0 0 {name=C12 m=1 value=10f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 440 1250 0 0 {name=l103 lab=pri}
+C {lab_pin.sym} 440 1310 0 0 {name=l104 lab=vss}
