@@ -87,9 +87,29 @@ Phase of beta (open)
      drains, winding capacitance) adds a real beta of about +0.07 at the
      centre codes, so the zero crossing moved to code 12.
 
-   The committed cell keeps the first cut's RF path. Its beta_phase figure is
-   55.7 degrees at tt, 76.2 at ss_hot, 59.3 at ss_cold and 50.1 at ff_cold
-   (bench sparam, schematic).
+   - The transformer model alone, with no tuning devices, gave beta =
+     0.051 + 0.012j at code 8, because the winding capacitance tied the
+     swinging primary end to the gate end of the secondary. With the
+     cold end of the primary facing the gate end the real part fell to
+     0.016. The quadrature part (from the 50 ohm source through the winding
+     capacitance) is cancelled by a 4 kohm poly resistor from pri to vdd; a
+     high-resistance poly there moved by 5 degrees between tt and ss_cold.
+   - A cascode on the primary-side common-gate device did not remove its
+     lag (code 0 went from -0.021j to -0.025j), and a resistor and
+     capacitor from pri into the common-gate source, meant to add lead,
+     added a quadrature offset of -0.02j to -0.03j at every code instead.
+
+   Fix, partial: the common-gate device is split into a pair on one source
+   (M1A into the primary, M1B into vdd, 1.4 mA in all through a 180 ohm
+   poly resistor), and the pair's gates come from two diodes fed with the
+   DAC current and its complement to 64 uA, so the split follows the code
+   without a steering device in the stack. M8 is cascoded. beta_phase is
+   now 3.3 degrees at tt, 2.8 at ss_hot, 4.5 at ss_cold and 5.5 at ff_cold
+   (bench sparam, schematic), against 2 degrees (open). The negative side
+   stays weak: M8 needs about 13 mS from a drive of 15 ohm times i2 for
+   beta = -0.2, which would take 1.3 mA and raise NF at code 15 above
+   4.5 dB at ss_hot, so beta runs from +0.15 at code 0 only to -0.014 at
+   code 15 (tt), and crosses zero near code 13 (open).
 
 Tuning DAC
 ----------
