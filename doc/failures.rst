@@ -132,8 +132,11 @@ Code settling (open)
    held closed the error was under 0.3 % at every step, so the rest was the
    switch's charge on the gate nodes. Half-size dummy switches driven by
    fast inverted brought it to 2.4 % at tt, 2.6 % at ff_cold, 11.0 % at
-   ss_hot and 49 % at ss_cold (code 14 to 15), against 1 % (row
-   dac_error, open).
+   ss_hot and 49 % at ss_cold (code 14 to 15). With the split common-gate
+   pair as the load it is 4.9 % at tt (code 15 to 0), 6.5 % at ff_cold,
+   11.2 % at ss_hot and 45.9 % at ss_cold, where every step of vtune_n
+   reads about 45 % of its settled step at the sample instant, against 1 %
+   (row dac_error, open).
 
 Full scale spreads over corners
    The full scale is 13.7 uA at ss_cold and 16.1 uA at ff_cold against 15 uA
