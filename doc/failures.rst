@@ -136,7 +136,10 @@ Code settling (open)
    pair as the load it is 4.9 % at tt (code 15 to 0), 6.5 % at ff_cold,
    11.2 % at ss_hot and 45.9 % at ss_cold, where every step of vtune_n
    reads about 45 % of its settled step at the sample instant, against 1 %
-   (row dac_error, open).
+   (row dac_error, open). There vtune_n sits at 0.64 V, so the NMOS fast
+   switch (gate at 1.08 V) barely conducts. A PMOS beside each switch,
+   driven by fast inverted, gave 28 % at ss_cold but 15 % at tt (7 % without
+   the dummies), so it was not kept.
 
 Full scale spreads over corners
    The full scale is 13.7 uA at ss_cold and 16.1 uA at ff_cold against 15 uA
