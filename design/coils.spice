@@ -7,21 +7,20 @@
 .param coil_f0=2.44e9
 
 * Input transformer
-* L2 6.15 nH with Ls resonates the M1 gate with an input Q near 1. It puts
-* the least-S11 frequency of codes 7 and 8 at 2.52 GHz on the schematic at tt,
-* 3.4 % above 2.44 GHz, for the capacitance that extraction will add. The
-* estimate, not yet extracted: about 70 fF more on the M1 gate and sense nets
-* (gate fingers and their strap, the sense capacitor's top-plate route). Seen
-* through the 3 pF DC block that adds about 43 fF to the 0.6 pF of the loop,
-* so f0 falls by about 3.5 %.
+* L2 5.6 nH with Ls resonates the M1 gate with an input Q near 1. With the
+* extracted lna_core it puts the least-S11 frequency of codes 7 and 8 at 2.445
+* and 2.455 GHz at tt (2.39 to 2.50 GHz over the corners). Extraction moved it
+* down by about 8 % from the schematic, far more than the 3.5 % estimated
+* before the core was drawn: the sense net carries 75 fF against 20 fF, most
+* of it the DC block's bottom plate, and src and casc gained about 100 fF each.
 * L1 4 nH with k = 0.6 gives omega*M near 45 ohm, so beta of +-0.2 moves f0 by
 * about +-4 %. The winding capacitance of 50 fF is split between the two ends.
 * The dots are on sec_in and pri_hot. The cold end of the primary must face
 * the gate end of the secondary: the other way round the swing on pri_hot
 * couples into the gate and adds a fixed beta of about +0.035.
 .subckt transformer sec_in sec_out pri_hot pri_cold
-L2 sec_in sec_mid 6.15n
-R2 sec_mid sec_out {coil_rscale*6.2832*coil_f0*6.15n/10}
+L2 sec_in sec_mid 5.6n
+R2 sec_mid sec_out {coil_rscale*6.2832*coil_f0*5.6n/10}
 L1 pri_mid pri_cold 4n
 R1 pri_hot pri_mid {coil_rscale*6.2832*coil_f0*4n/10}
 K1 L2 L1 0.6
@@ -30,10 +29,12 @@ Cw2 sec_out pri_cold 25f
 .ends transformer
 
 * Degeneration coil
-* 0.45 nH with the 440 um M1 puts Re(Zin) near 50 ohm.
+* 0.6 nH gives Re(Zin) of 29 ohm with the extracted core at codes 7 and 8
+* (28 ohm at 0.45 nH, 31 ohm at 0.7 nH, where the gain falls by 0.3 dB). Re(Zin)
+* follows Ls only weakly, because the sense path and the wiring load the gate.
 .subckt coil_ls a b
-L1 a mid 0.45n
-R1 mid b {coil_rscale*6.2832*coil_f0*0.45n/10}
+L1 a mid 0.6n
+R1 mid b {coil_rscale*6.2832*coil_f0*0.6n/10}
 .ends coil_ls
 
 * Load coil
