@@ -55,6 +55,41 @@ Phase of beta (open)
    260 fF) instead of 6 to 10 GHz, and the sink resistor leaves too little
    headroom for a larger current at 1.08 V.
 
+PMOS sign stage with the primary on vss (not taken)
+   With the primary's cold end on vss, the sign stage was tried in PMOS: a
+   source resistor from vdd, a PMOS common-gate device, a PMOS steering pair
+   into the primary and to vss, and a PMOS common-source device from vdd into
+   the primary, its gate AC-coupled from the common-gate source. Figures are
+   from SPICE copies of the sparam and noise decks with the extracted
+   lna_core.
+
+   The stack does not fit 1.08 V in PMOS either. At ss_cold the steering
+   device needs 0.73 V from source to gate at 0.6 mA, so with its gate at
+   0.09 V the common-gate device kept 0.09 V across it against a saturation
+   voltage of 0.20 V. Codes 0 to 5 lagged by 7 to 12 degrees at tt, and by up
+   to 16 degrees with a 100 um common-gate device.
+   When the steering pair is itself the common-gate stage (both sources on
+   the sense node, each gate one resistor drop above a replica gate), the
+   pair keeps 0.84 V across it at ss_cold. With 3.7 pF on each steering gate
+   and no standing current on the primary, codes 0 to 7 came within
+   5.4 degrees at tt, 8.3 at ss_hot, 7.5 at ss_cold and 4.4 at ff_cold, with
+   NF 2.24 dB at code 7 and 3.47 dB at code 0 at tt. Most of the remaining
+   lag is the output conductance of the devices on the primary, because the
+   primary node carries about j58 ohm times the gate current, so 0.5 mS adds
+   about -0.03j to beta. A cascode on the steering device lagged 3 degrees
+   more through its own node.
+
+   The negative sign failed on noise. The in-phase voltage at the sense node
+   is bounded by the real part of the gate impedance (18 ohm with the
+   extracted core), so the common-source device needs 11 to 16 mS for
+   beta = -0.2. It must also cancel the +0.04 to +0.11 that the winding
+   capacitance and the drain capacitance put on the primary at the centre
+   codes. A 48 um device reached only -0.02 at code 15, where NF was 5.12 dB
+   at tt and 5.59 dB at ss_hot. A standing current in it, to bring the zero
+   crossing between codes 7 and 8, raised NF at code 7 from 2.24 to 3.07 dB.
+   A positive-only range (L2 at 5.41 nH, 380 fF sense capacitor) gave beta
+   from 0.08 to 0.31 and NF up to 4.04 dB at tt, so it was not taken either.
+
 Tuning DAC
 ----------
 
