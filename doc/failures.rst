@@ -55,64 +55,6 @@ Phase of beta (open)
    260 fF) instead of 6 to 10 GHz, and the sink resistor leaves too little
    headroom for a larger current at 1.08 V.
 
-
-
-
-Each entry is a failure met while the first cut was designed, with its cause
-and the fix. Figures are from schematic runs at tt (1.20 V, 27 C) unless the
-entry names another corner. An entry marked open is not fixed yet and its row
-or figure stands in ``signoff/pending``.
-
-LNA core
---------
-
-Capacitive input at 2.44 GHz
-   A 200 um M1 with Ls = 0.4 nH gave Zin = 35 - j109 ohm at 2.4 GHz, so the
-   input resonated far above the band. The gate needs about 850 fF behind the
-   3 pF DC block to resonate 6 nH plus Ls. Fix: M1 of 440 um (44 fingers of
-   10 um) with Ls = 0.45 nH, which gives Re(Zin) near 40 ohm with the sense
-   capacitor of the tuning transconductor on the gate.
-
-Bias mirror gave 8 mA
-   A 90:1 mirror built from one narrow diode finger against 10 um M1 fingers
-   set 8.1 mA in M1 instead of 4.5 mA, because narrow and wide fingers differ
-   and M1 sits at a lower drain voltage. Fix: a 6.1 um diode (72:1), which
-   sets 4.2 mA. The ratio still depends on finger width and must be checked
-   at every corner.
-
-Output tank below the band
-   With 750 fF of tank capacitance S21 peaked at 2.36 GHz. Fix: 650 fF
-   (20.9 um MIM), which puts the peak at 2.44 GHz.
-
-Tuning transconductor
----------------------
-
-Common-gate bias noise
-   The common-gate gate bias came from a replica diode with no bypass, and its
-   noise reached the primary through the common-gate device. NF was 3.86 dB
-   at code 0 and 4.39 dB at code 15. Fix: a 2 pF MIM on the gate bias, which
-   brought NF to 2.89 dB and 3.35 dB.
-
-Positive range saturated by code 4
-   The level shift (4 times the DAC current into 10 kohm) moved the steering
-   pair fully over by 7 uA, so codes 0 to 4 gave the same beta, while the
-   common-source path at 27 um reached beta = 0.43 at code 15. Fix: 4.7 kohm,
-   the steering reference at 0.875 vdd, and the common-source device at 15 um,
-   then 30 um once the transformer model carried its winding capacitance.
-
-Phase of beta (open)
-   beta lags the real axis by 24 degrees at code 0 and by 38 degrees at
-   code 15 (plan budget 5 degrees), so the gain tilts by 1 dB over the codes
-   and peaks at code 15 instead of at the least-S11 code. Three attempts did
-   not move it by more than 6 degrees: sink resistor 800 to 600 ohm, sense
-   capacitor 250 to 200 fF, coupling capacitor 300 to 600 fF. Doubling the
-   common-gate current (80 um, 400 uA) improved the positive side to -19
-   degrees but cut the negative range from 0.18 to 0.07. By hand estimate the
-   lag comes from the common-gate source pole, near 2.5 GHz (about 4 mS into
-   260 fF) instead of 6 to 10 GHz, and the sink resistor leaves too little
-   headroom for a larger current at 1.08 V.
-
-<<<<<<< HEAD
    Further attempts, each a SPICE copy of tune_gm run at tt over codes 0, 3,
    7, 8, 12 and 15 with the sparam and noise benches' sources (schematic):
 
@@ -168,7 +110,7 @@ Phase of beta (open)
    beta = -0.2, which would take 1.3 mA and raise NF at code 15 above
    4.5 dB at ss_hot, so beta runs from +0.15 at code 0 only to -0.014 at
    code 15 (tt), and crosses zero near code 13 (open).
-=======
+
 PMOS sign stage with the primary on vss (not taken)
    With the primary's cold end on vss, the sign stage was tried in PMOS: a
    source resistor from vdd, a PMOS common-gate device, a PMOS steering pair
