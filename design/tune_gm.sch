@@ -7,7 +7,6 @@ E {}
 T {Tuning transconductor} 0 -420 0 0 0.6 0.6 {}
 T {The sense capacitor into the common-gate source carries a copy of the M1 gate current.} 0 -370 0 0 0.3 0.3 {}
 T {M1A passes its share of it into the primary, M1B the rest into vdd, and M8 drives the primary inverted.} 0 -345 0 0 0.3 0.3 {}
-T {Wire load capacitors C10 and C12 are estimates and go once the cell is drawn.} 0 -320 0 0 0.3 0.3 {}
 
 C {iopin.sym} 40 -260 0 0 {name=p1 lab=sense}
 C {iopin.sym} 40 -230 0 0 {name=p2 lab=pri}
@@ -179,11 +178,3 @@ T {4 kohm to vdd cancels the quadrature part of beta that the winding capacitanc
 C {sg13g2_pr/rppd.sym} 760 1060 0 0 {name=RQ w=0.5e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 1030 0 0 {name=l99 lab=pri}
 C {lab_pin.sym} 760 1090 0 0 {name=l100 lab=vdd}
-
-T {estimated wire loads} 200 1180 0 0 0.25 0.25 {}
-C {capa.sym} 240 1280 0 0 {name=C10 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 240 1250 0 0 {name=l101 lab=cgs}
-C {lab_pin.sym} 240 1310 0 0 {name=l102 lab=vss}
-C {capa.sym} 440 1280 0 0 {name=C12 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 440 1250 0 0 {name=l103 lab=pri}
-C {lab_pin.sym} 440 1310 0 0 {name=l104 lab=vss}

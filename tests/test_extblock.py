@@ -14,11 +14,11 @@ sys.path.insert(0, str(ROOT / "layout"))
 import extblock  # noqa: E402
 
 
-def resistor_layout(with_psd=True):
+def resistor_layout(with_psd=True, name="rppd_test"):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("top")
-    resistor = layout.create_cell("rppd_test")
+    resistor = layout.create_cell(name)
     resistor.shapes(layout.layer(128, 0)).insert(db.Box(0, 430, 500, 15930))
     if with_psd:
         resistor.shapes(layout.layer(14, 0)).insert(db.Box(-180, -180, 680, 16540))
@@ -40,6 +40,30 @@ def test_extblock_covers_the_psd_of_the_resistor_only():
     assert extblock.add_extblock(layout) == ["rppd_test"]
     assert extblock_boxes(layout, "rppd_test") == [db.Box(-180, -180, 680, 16540)]
     assert extblock_boxes(layout, "top") == []
+
+
+def nsd_boxes(layout, name):
+    layer = layout.find_layer(7, 0)
+    if layer is None:
+        return []
+    return [shape.bbox() for shape in layout.cell(name).shapes(layer).each()]
+
+
+def test_rhigh_gets_nsd_and_rppd_does_not():
+    print("adding nSD to an rhigh layout and to an rppd layout")
+    layout = resistor_layout(name="rhigh_test")
+    assert extblock.add_rhigh_nsd(layout) == ["rhigh_test"]
+    assert nsd_boxes(layout, "rhigh_test") == [db.Box(-180, -180, 680, 16540)]
+    assert extblock.add_rhigh_nsd(layout) == []
+    layout = resistor_layout()
+    assert extblock.add_rhigh_nsd(layout) == []
+    assert nsd_boxes(layout, "rppd_test") == []
+
+
+def test_rhigh_without_psd_fails():
+    print("an rhigh with no pSD must be refused")
+    with pytest.raises(ValueError, match="no pSD"):
+        extblock.add_rhigh_nsd(resistor_layout(with_psd=False, name="rhigh_test"))
 
 
 def test_extblock_is_not_added_twice():
