@@ -148,14 +148,36 @@ set track_fast_p -24.8
 set pmos_top -25.35
 set stub_p -30.6
 
-# Place the common-gate pair as dummy, A, B, B, A, dummy
+# Place the common-gate pair as one strip of eight fingers, A A B B B B A A
+# All five source strips are shared, so cgs carries the least diffusion. The
+# A fingers keep only their lower gate contacts and the B fingers only their
+# upper ones, because neighbouring contacts of the two gates would sit 0.08 um
+# apart on Metal1 (M1.b).
 set w_rf 5.0
-set x_pair [dict create a1 -3.09 b1 -1.47 b2 0.15 a2 1.77]
-place sg13_lv_nmos dummy_pl -4.2 0 w $w_rf l 0.13 nf 1
-place sg13_lv_nmos dummy_pr 3.39 0 w $w_rf l 0.13 nf 1
-dict for {name x0} $x_pair {
-    place sg13_lv_nmos m1$name $x0 0 w $w_rf l 0.13 nf 2 viasrc 45 viadrn -45
+set pitch_rf 0.51
+set x_pair -2.19
+set fingers_a {0 1 6 7}
+set fingers_b {2 3 4 5}
+place sg13_lv_nmos m1pair $x_pair 0 w $w_rf l 0.13 nf 8 viasrc 45 viadrn -45
+select cell m1pair
+edit
+foreach {fingers y} [list $fingers_a [expr {$w_rf + 0.44}] $fingers_b 0.0] {
+    foreach j $fingers {
+        set x [gate n $x_pair 0.13 $j]
+        box [um [expr {$x - 0.22}]] [um $y] [um [expr {$x + 0.22}]] [um [expr {$y + 0.3}]]
+        erase m2
+        erase via1
+        erase m1
+        erase pc
+        box [um [expr {$x - 0.15}]] [um $y] [um [expr {$x + 0.15}]] [um [expr {$y + 0.3}]]
+        paint poly
+    }
 }
+select top cell
+edit
+set x_dummy [expr {$x_pair - 1.11}]
+place sg13_lv_nmos dummy_pl $x_dummy 0 w $w_rf l 0.13 nf 1
+place sg13_lv_nmos dummy_pr [expr {-$x_dummy - 0.81}] 0 w $w_rf l 0.13 nf 1
 
 # Place the common-source device and its cascode
 set x_m8c 4.5
@@ -247,27 +269,31 @@ set ring_p_top [expr {[lindex $ring_p 3] - 0.3}]
 set ring_p_bottom [expr {[lindex $ring_p 1] + 0.3}]
 
 # Join the gate contacts of the radio-frequency row at both ends
-dict for {name x0} $x_pair {
-    gate_bar n $x0 0.13 2 0.005
-    gate_bar n $x0 0.13 2 [expr {$w_rf + 0.445}]
-}
+gate_bar n $x_pair 0.13 2 0.005
+gate_bar n [expr {$x_pair + 6 * $pitch_rf}] 0.13 2 0.005
+gate_bar n [expr {$x_pair + 2 * $pitch_rf}] 0.13 4 [expr {$w_rf + 0.445}]
 foreach {x0 nf w} [list $x_m8c 6 4 $x_m8 12 $w_rf] {
     gate_bar n $x0 0.13 $nf 0.005
     gate_bar n $x0 0.13 $nf [expr {$w + 0.445}]
 }
 
 # Collect the pair's sources on top and its drains below
-# The source sheet runs across the four halves and leaves upwards to C1 and C6.
-dict for {name x0} $x_pair {
-    sheet $x0 0 2 0 4.0 5.0
-    sheet $x0 0 2 1 1.9 2.9
+# The source sheet leaves upwards to C1 and C6.
+sheet $x_pair 0 8 0 4.0 5.0
+rect metal3 $x_r1 4.4 $x_pair 5.05
+foreach i {1 3 5 7} {
+    set x [strip n $x_pair 0.13 $i]
+    rect via2 $x 1.9 [expr {$x + 0.2}] 2.9
 }
-rect metal3 -3.09 3.95 3.09 5.05
-rect metal3 $x_r1 4.4 -3.09 5.05
+set x_vdd1 [expr {[strip n $x_pair 0.13 3] - 0.15}]
+set x_vdd2 [expr {[strip n $x_pair 0.13 5] + 0.35}]
+rect metal3 $x_vdd1 1.85 $x_vdd2 2.95
 
 # Join the M1A drains and the cascode drain on pri
-rect metal3 -3.09 0.55 -1.77 2.95
-rect metal3 1.77 0.55 3.09 2.95
+foreach i {1 7} {
+    set x [strip n $x_pair 0.13 $i]
+    rect metal3 [expr {$x - 0.15}] 0.55 [expr {$x + 0.35}] 2.95
+}
 rect metal3 [expr {$x_rq - 0.1}] 0.55 [expr {$x_m8c + [width n 0.13 6]}] 1.15
 
 # Collect the cascode and common-source strips
@@ -279,29 +305,29 @@ sheet $x_m8 0 12 1 4.0 5.0
 rect metal3 7.5 3.4 8.9 5.05
 stack 17.5 1.85 18.1 2.95 1 3
 
-# Feed the pair's gates from the lower bars
-foreach name {a1 b1 b2 a2} {
-    set x0 [dict get $x_pair $name]
-    set first [expr {[gate n $x0 0.13 0] - 0.1}]
-    set last [expr {[gate n $x0 0.13 1] + 0.1}]
-    set x [expr {$x0 < 0 ? $first : $last - 0.2}]
-    set y [expr {[string index $name 0] eq "a" ? $track_stp : $track_stn}]
-    drop $x 0.2 $y
-}
-track -2.8 3.05 $track_stp
-track -3.9 1.2 $track_stn
+# Feed the A gates from the lower bars and the B gates from the upper bar
+drop [expr {[gate n $x_pair 0.13 0] - 0.1}] 0.2 $track_stp
+drop [expr {[gate n $x_pair 0.13 7] - 0.1}] 0.2 $track_stp
+set x [expr {[gate n $x_pair 0.13 5] - 0.1}]
+rect via2 $x [expr {$w_rf + 0.445}] [expr {$x + 0.2}] [expr {$w_rf + 0.735}]
+rect metal3 $x [expr {$w_rf + 0.445}] 3.8 [expr {$w_rf + 0.945}]
+rect via3 3.4 [expr {$w_rf + 0.495}] 3.8 [expr {$w_rf + 0.895}]
+column 3.4 3.8 $track_stn $track_stn
+rect metal4 3.4 $track_stn 3.8 [expr {$w_rf + 0.945}]
+track [expr {$x_pair + 0.3}] 3.05 $track_stp
+track -3.9 3.8 $track_stn
 
 # Tie the pair's dummies to vss
-dummy_sheet -4.2 0 -3.39 [expr {$w_rf + 0.74}]
-dummy_sheet 3.39 0 4.2 [expr {$w_rf + 0.74}]
-rect metal1 [expr {$x_r1 + 0.02}] 3.645 -4.2 3.935
+dummy_sheet $x_dummy 0 [expr {$x_dummy + 0.81}] [expr {$w_rf + 0.74}]
+dummy_sheet [expr {-$x_dummy - 0.81}] 0 [expr {-$x_dummy}] [expr {$w_rf + 0.74}]
+rect metal1 [expr {$x_r1 + 0.02}] 3.645 $x_dummy 3.935
 rect metal1 [lindex $ring_n 0] 3.645 [expr {$x_r1 + 0.5}] 3.935
-drop 3.7 0.2 $ring_n_bottom 1
+drop [expr {-$x_dummy - 0.5}] 0.2 $ring_n_bottom 1
 
 # Take the B drains to vdd below
-rect via3 -1.2 1.9 1.2 2.9
+rect via3 [expr {$x_vdd1 + 0.1}] 1.9 [expr {$x_vdd2 - 0.1}] 2.9
 column -0.4 0.4 2.4 $ring_p_top
-rect metal4 -1.2 1.85 1.2 2.95
+rect metal4 $x_vdd1 1.85 $x_vdd2 2.95
 stack -0.5 [expr {$ring_p_top - 0.3}] 0.5 [expr {$ring_p_top + 0.3}] 1 4
 
 # Take the sources up to the C1 bottom plate and the C6 top plate
