@@ -148,17 +148,17 @@ set track_fast_p -24.8
 set pmos_top -25.35
 set stub_p -30.6
 
-# Place the common-gate pair as one strip of eight fingers, A A B B B B A A
-# All five source strips are shared, so cgs carries the least diffusion. The
-# A fingers keep only their lower gate contacts and the B fingers only their
-# upper ones, because neighbouring contacts of the two gates would sit 0.08 um
-# apart on Metal1 (M1.b).
+# Place the common-gate pair as one strip of eight fingers, A B B A A B B A
+# The four source strips are all inner ones, shared by two fingers, and the
+# drains take the two end strips. The A fingers keep only their lower gate
+# contacts and the B fingers only their upper ones, because neighbouring
+# contacts of the two gates would sit 0.08 um apart on Metal1 (M1.b).
 set w_rf 5.0
 set pitch_rf 0.51
 set x_pair -2.19
-set fingers_a {0 1 6 7}
-set fingers_b {2 3 4 5}
-place sg13_lv_nmos m1pair $x_pair 0 w $w_rf l 0.13 nf 8 viasrc 45 viadrn -45
+set fingers_a {0 3 4 7}
+set fingers_b {1 2 5 6}
+place sg13_lv_nmos m1pair $x_pair 0 w $w_rf l 0.13 nf 8 viasrc -45 viadrn 45
 select cell m1pair
 edit
 foreach {fingers y} [list $fingers_a [expr {$w_rf + 0.44}] $fingers_b 0.0] {
@@ -269,9 +269,11 @@ set ring_p_top [expr {[lindex $ring_p 3] - 0.3}]
 set ring_p_bottom [expr {[lindex $ring_p 1] + 0.3}]
 
 # Join the gate contacts of the radio-frequency row at both ends
-gate_bar n $x_pair 0.13 2 0.005
-gate_bar n [expr {$x_pair + 6 * $pitch_rf}] 0.13 2 0.005
-gate_bar n [expr {$x_pair + 2 * $pitch_rf}] 0.13 4 [expr {$w_rf + 0.445}]
+gate_bar n $x_pair 0.13 1 0.005
+gate_bar n [expr {$x_pair + 3 * $pitch_rf}] 0.13 2 0.005
+gate_bar n [expr {$x_pair + 7 * $pitch_rf}] 0.13 1 0.005
+gate_bar n [expr {$x_pair + 1 * $pitch_rf}] 0.13 2 [expr {$w_rf + 0.445}]
+gate_bar n [expr {$x_pair + 5 * $pitch_rf}] 0.13 2 [expr {$w_rf + 0.445}]
 foreach {x0 nf w} [list $x_m8c 6 4 $x_m8 12 $w_rf] {
     gate_bar n $x0 0.13 $nf 0.005
     gate_bar n $x0 0.13 $nf [expr {$w + 0.445}]
@@ -279,18 +281,22 @@ foreach {x0 nf w} [list $x_m8c 6 4 $x_m8 12 $w_rf] {
 
 # Collect the pair's sources on top and its drains below
 # The source sheet leaves upwards to C1 and C6.
-sheet $x_pair 0 8 0 4.0 5.0
+sheet $x_pair 0 8 1 4.0 5.0
 rect metal3 $x_r1 4.4 $x_pair 5.05
-foreach i {1 3 5 7} {
+foreach i {0 2 4 6 8} {
     set x [strip n $x_pair 0.13 $i]
     rect via2 $x 1.9 [expr {$x + 0.2}] 2.9
 }
-set x_vdd1 [expr {[strip n $x_pair 0.13 3] - 0.15}]
-set x_vdd2 [expr {[strip n $x_pair 0.13 5] + 0.35}]
-rect metal3 $x_vdd1 1.85 $x_vdd2 2.95
+set x_vdd1 [expr {[strip n $x_pair 0.13 2] - 0.15}]
+set x_vdd2 [expr {[strip n $x_pair 0.13 6] + 0.35}]
+foreach i {2 6} {
+    set x [strip n $x_pair 0.13 $i]
+    rect metal3 [expr {$x - 0.15}] 1.85 [expr {$x + 0.35}] 2.95
+    rect via3 [expr {$x - 0.1}] 1.9 [expr {$x + 0.3}] 2.9
+}
 
 # Join the M1A drains and the cascode drain on pri
-foreach i {1 7} {
+foreach i {0 4 8} {
     set x [strip n $x_pair 0.13 $i]
     rect metal3 [expr {$x - 0.15}] 0.55 [expr {$x + 0.35}] 2.95
 }
@@ -306,11 +312,16 @@ rect metal3 7.5 3.4 8.9 5.05
 stack 17.5 1.85 18.1 2.95 1 3
 
 # Feed the A gates from the lower bars and the B gates from the upper bar
+# The middle A bar meets the MD1 riser, which is stp as well.
 drop [expr {[gate n $x_pair 0.13 0] - 0.1}] 0.2 $track_stp
 drop [expr {[gate n $x_pair 0.13 7] - 0.1}] 0.2 $track_stp
-set x [expr {[gate n $x_pair 0.13 5] - 0.1}]
-rect via2 $x [expr {$w_rf + 0.445}] [expr {$x + 0.2}] [expr {$w_rf + 0.735}]
-rect metal3 $x [expr {$w_rf + 0.445}] 3.8 [expr {$w_rf + 0.945}]
+set x [expr {[gate n $x_pair 0.13 3] - 0.1}]
+rect metal2 -0.655 0.005 $x 0.295
+foreach j {1 5} {
+    set x [expr {[gate n $x_pair 0.13 $j] - 0.1}]
+    rect via2 $x [expr {$w_rf + 0.445}] [expr {$x + 0.2}] [expr {$w_rf + 0.735}]
+}
+rect metal3 [expr {[gate n $x_pair 0.13 1] - 0.1}] [expr {$w_rf + 0.445}] 3.8 [expr {$w_rf + 0.945}]
 rect via3 3.4 [expr {$w_rf + 0.495}] 3.8 [expr {$w_rf + 0.895}]
 column 3.4 3.8 $track_stn $track_stn
 rect metal4 3.4 $track_stn 3.8 [expr {$w_rf + 0.945}]
@@ -325,8 +336,8 @@ rect metal1 [lindex $ring_n 0] 3.645 [expr {$x_r1 + 0.5}] 3.935
 drop [expr {-$x_dummy - 0.5}] 0.2 $ring_n_bottom 1
 
 # Take the B drains to vdd below
-rect via3 [expr {$x_vdd1 + 0.1}] 1.9 [expr {$x_vdd2 - 0.1}] 2.9
-column -0.4 0.4 2.4 $ring_p_top
+column -0.4 0.4 $ring_p_top $ring_p_top
+rect metal4 -0.4 $ring_p_top 0.4 2.95
 rect metal4 $x_vdd1 1.85 $x_vdd2 2.95
 stack -0.5 [expr {$ring_p_top - 0.3}] 0.5 [expr {$ring_p_top + 0.3}] 1 4
 
@@ -418,8 +429,11 @@ column -5.63 -5.23 $track_pa $track_sst
 drop [strip_of n m6b 0] [expr {[lower m6b] + 0.5}] $track_sst 4
 
 # Steering diodes with their dummies
-foreach {name track} [list md1 $track_stp md2 $track_stn] {
-    riser [gate_of n $name 0] [pad_y n $name] $track
+set x [gate_of n md1 0]
+rect metal2 [expr {$x - 0.1}] [pad_y n md1] [expr {$x + 0.1}] 0.295
+rect via2 [expr {$x - 0.1}] [expr {$track_stp - 0.15}] [expr {$x + 0.1}] [expr {$track_stp + 0.15}]
+riser [gate_of n md2 0] [pad_y n md2] $track_stn
+foreach name {md1 md2} {
     diode n $name 0
     rect metal2 [strip_of n $name 0] [expr {[lower $name] - 0.1}] [expr {[strip_of n $name 0] + 0.2}] [expr {[lower $name] + 0.6}]
     drop [strip_of n $name 1] [expr {[lower $name] + 0.5}] $track_sst
