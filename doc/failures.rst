@@ -338,3 +338,53 @@ Sense capacitance above the estimate (open)
    20 fF of the schematic estimate. The whole-circuit benches have not been
    run on the extracted core yet, so the shift of the input resonance and its
    cover by the tuning range are not known.
+
+R1 shorter than the kit allows (open)
+   The source resistor of tune_gm is 0.4 um long in the schematic, and the
+   kit's rules ask for a poly resistor of at least 0.5 um (Rppd.a, Rppd.e).
+   The layout draws R1 1.15 um wide and 0.5 um long, which gives 172.8 ohm
+   against 172.8 ohm for the 1 by 0.4 um resistor (kit model, ngspice, tt),
+   while 1 by 0.5 um would give 198.5 ohm. LVS refuses the size difference
+   until R1 in the schematic takes the drawn size (open). The DRC, LVS,
+   extraction and bench figures of tune_gm were taken with that one change
+   in a local netlist.
+
+rhigh read back as rppd
+   The first LVS run of tune_gm found R5 and R7 as rppd, because Magic
+   writes rhigh without its nSD and nothing else in the GDS tells the two
+   apart. Fix: layout/extblock.py adds nSD over the pSD of every cell whose
+   name starts with rhigh, next to the EXTBlock that it adds to both kinds.
+
+Strip vias of a 0.5 um finger
+   On M18 (0.5 um wide) the generator's Metal2 on the source and drain
+   strips ends 0.105 um from the gate contact (M2.b). Fix: M18 is drawn
+   without strip vias, and its strips leave on Metal1 below the device.
+
+Gate bar over PMOS drain strips
+   A Metal2 bar that joined the gate contacts of MPF and MPB ran 0.105 um
+   above their inner drain strips (M2.b). Fix: those gates are joined on
+   Metal1 only. M13 and MPA keep the Metal2 bar, because their inner strip
+   is the diode's drain and is run up into it.
+
+Neighbouring gate contacts of the common-gate pair
+   M1A and M1B share one strip of eight fingers (A B B A A B B A), so that
+   every source strip is shared. The generator's gate contacts sit 0.08 um
+   apart on Metal1, which only a common bar makes legal, and the A and B
+   gates are different nets. Fix: the script erases the upper contacts of
+   the A fingers and the lower contacts of the B fingers, so A is fed from
+   below and B from above. The first draw also shorted pri to vdd, where the
+   vdd column's top cut landed on the pri sheet of the middle strip, and
+   split stp, where the middle A bar was joined to MD1 but not to the stp
+   track. Both were found by LVS and fixed in the script.
+
+Tuning path capacitance after layout
+   The extracted tune_gm carries 147 fF of wiring capacitance. The source
+   node cgs has 17.7 fF (6.3 fF to vss, mostly the C1 bottom plate, 3.9 fF to
+   pri and 3.8 fF to vdd, mostly between the fingers of the pair) and pri
+   has 14.6 fF (4.8 fF to csd, 3.9 fF to cgs), against the 10 fF that the
+   schematic estimated on each. With both cores extracted, beta_phase is
+   4.1 degrees at tt (bench sparam, code 4) against 5.3 degrees with the
+   tune_gm schematic and its estimates in the same run, and still above the
+   2 degrees of the row (open). Drawing the pair as four separate two-finger
+   devices gave 4.3 degrees with the sources on the outer strips and 4.1
+   degrees with them on the inner strips.
