@@ -345,7 +345,7 @@ R1 shorter than the kit allows (open)
    The layout draws R1 1.15 um wide and 0.5 um long, which gives 172.8 ohm
    against 172.8 ohm for the 1 by 0.4 um resistor (kit model, ngspice, tt),
    while 1 by 0.5 um would give 198.5 ohm. LVS refuses the size difference
-   until R1 in the schematic takes the drawn size (open). The DRC, LVS,
+   until R1 in the schematic takes the drawn size (open). The LVS,
    extraction and bench figures of tune_gm were taken with that one change
    in a local netlist.
 
