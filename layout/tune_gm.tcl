@@ -159,6 +159,8 @@ set x_pair -2.19
 set fingers_a {0 3 4 7}
 set fingers_b {1 2 5 6}
 place sg13_lv_nmos m1pair $x_pair 0 w $w_rf l 0.13 nf 8 viasrc -45 viadrn 45
+
+# Erase the unused gate contacts of the pair
 select cell m1pair
 edit
 foreach {fingers y} [list $fingers_a [expr {$w_rf + 0.44}] $fingers_b 0.0] {
@@ -175,6 +177,8 @@ foreach {fingers y} [list $fingers_a [expr {$w_rf + 0.44}] $fingers_b 0.0] {
 }
 select top cell
 edit
+
+# Place the pair's dummies
 set x_dummy [expr {$x_pair - 1.11}]
 place sg13_lv_nmos dummy_pl $x_dummy 0 w $w_rf l 0.13 nf 1
 place sg13_lv_nmos dummy_pr [expr {-$x_dummy - 0.81}] 0 w $w_rf l 0.13 nf 1
@@ -203,6 +207,7 @@ foreach {name x0 w l nf} $small_devices {
     set y0 [small n $name $x0 $w $l $nf $small_top]
     set at($name) [list $x0 $y0 $w $l $nf]
 }
+
 # The generator's strip vias on a 0.5 um finger come too close to the gate
 # contact (M2.b), so M18 has none and its strips leave on Metal1 below.
 set y0 [expr {$small_top - 1.045}]
@@ -213,6 +218,8 @@ foreach i {0 1} {
     rect metal1 [expr {$x - 0.03}] [expr {$y0 - 0.55}] [expr {$x + 0.23}] [expr {$y0 + 0.5}]
     rect via1 $x [expr {$y0 - 0.5}] [expr {$x + 0.2}] [expr {$y0 - 0.2}]
 }
+
+# Place the PMOS mirrors and the inverter's PMOS
 set pmos_devices {
     m13 -12.0 4 1 2   mpf -8.32 3.415 1 3   mpa -2.66 4 1 2   mpb 1.02 4 1 2   m17 5.6 1 0.13 1
 }
