@@ -38,7 +38,8 @@ C {lab_pin.sym} 620 100 0 0 {name=l10 lab=vss}
 
 T {source resistor} 760 -20 0 0 0.25 0.25 {}
 T {0.25 V; a sink of the same headroom is twice as noisy} 760 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 100 0 0 {name=R1 w=1e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.15 x 0.5 um, the kit's least length, gives the 173 ohm of 1 x 0.4 um} 760 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 100 0 0 {name=R1 w=1.15e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 70 0 0 {name=l11 lab=cgs}
 C {lab_pin.sym} 800 130 0 0 {name=l12 lab=vss}
 
