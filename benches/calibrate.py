@@ -19,7 +19,7 @@ F_RF_HZ = 2.44e9
 EMF_PEAK_V = 0.02          # -30 dBm available from 50 ohm
 RAMP_S = 20e-9
 RESET_RELEASE_S = 200e-9   # gate bias tau is 8 kohm * 3.8 pF = 30 ns, so 5 tau after the ramp
-STOP_S = 920e-9
+SEARCH_SPAN_S = 720e-9     # release to the end of the gain window
 GAIN_WINDOW_S = (20e-9, 40e-9)
 STEP_S = 20e-12
 CODES = range(16)
@@ -204,6 +204,19 @@ def band_centre_pct(frequency, target=F_RF_HZ):
 
 # Decks
 
+def reset_release_s():
+    value = os.environ.get("SIGNOFF_RESET_RELEASE_NS", os.environ.get("SIGNOFF_reset_release_ns"))
+    if value is None:
+        return RESET_RELEASE_S
+    try:
+        release = float(value) * 1e-9
+    except ValueError:
+        raise MeasurementError(f"reset_release_ns '{value}' is not a number") from None
+    if not RAMP_S < release < 1e-6:
+        raise MeasurementError(f"reset_release_ns {value} lies outside the ramp's end and 1000 ns")
+    return release
+
+
 def gate_cap_delta():
     value = os.environ.get("SIGNOFF_GATE_CAP_DELTA", os.environ.get("SIGNOFF_gate_cap_delta", "0"))
     if not SPICE_VALUE.match(value.strip()):
@@ -241,10 +254,13 @@ def main():
         log(f"M1 gate capacitance offset {common['gate_cap_delta']}F")
 
     # Calibrate in the transient
-    logic = LOGIC.format(vdd=vdd, half=0.5 * vdd, root=ROOT, release=RESET_RELEASE_S,
-                         release_end=RESET_RELEASE_S + 100e-12)
+    release = reset_release_s()
+    if release != RESET_RELEASE_S:
+        log(f"reset released at {release * 1e9:.0f} ns")
+    logic = LOGIC.format(vdd=vdd, half=0.5 * vdd, root=ROOT, release=release,
+                         release_end=release + 100e-12)
     run_deck(folder, "calibrate", DECK.format(
-        logic=logic, analysis=TRANSIENT.format(step=STEP_S, stop=STOP_S), **common))
+        logic=logic, analysis=TRANSIENT.format(step=STEP_S, stop=release + SEARCH_SPAN_S), **common))
 
     # Read the search result
     record = rfmeas.read_wrdata(os.path.join(folder, "tran.txt"))

@@ -182,3 +182,15 @@ def test_gate_cap_delta_from_environment(monkeypatch):
     monkeypatch.setenv("SIGNOFF_GATE_CAP_DELTA", "12 %")
     with pytest.raises(MeasurementError):
         calibrate.gate_cap_delta()
+
+
+def test_reset_release_from_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RESET_RELEASE_NS", raising=False)
+    monkeypatch.delenv("SIGNOFF_reset_release_ns", raising=False)
+    assert calibrate.reset_release_s() == pytest.approx(200e-9)
+    monkeypatch.setenv("SIGNOFF_RESET_RELEASE_NS", "120")
+    assert calibrate.reset_release_s() == pytest.approx(120e-9)
+    for garbled in ("120ns", "", "5", "2000"):
+        monkeypatch.setenv("SIGNOFF_RESET_RELEASE_NS", garbled)
+        with pytest.raises(MeasurementError):
+            calibrate.reset_release_s()
