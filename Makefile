@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core tune_gm tune_dac detector comparator bias
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlist layout test clean
+.PHONY: all netlist layout test clean crossings
 
 all: netlist rtl
 
@@ -47,6 +47,31 @@ build/gds/%.gds: layout/%.tcl layout/extblock.py
 # Draw a layout snapshot for the documents
 doc/%_layout.png: build/gds/%.gds layout/snapshot.py
 	python3 layout/snapshot.py $< $@ --width 600 --height 900
+
+# Run each block's shortest bench at the crossings of the specification's ranges
+# These runs are records outside CI; doc/crossings.rst keeps their results.
+CROSS_CORNERS := ff_hot_low ss_bcs ff_wcs
+CROSS_BENCHES := sparam noise kick dac bias detector offset cosim calibrate
+CROSS_RUNS := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),$(bench).$(corner))) \
+	sparam.ss_hot.hot_coil noise.ss_hot.hot_coil calibrate.ss_hot.hot_coil \
+	calibrate.tt.gate_cap_low calibrate.tt.gate_cap_high \
+	calibrate.tt.release_60 calibrate.tt.release_100 calibrate.tt.release_140
+
+CROSS_AT_hot_coil := --at coil_rscale=1.33
+CROSS_AT_gate_cap_low := --at gate_cap_delta=-60f
+CROSS_AT_gate_cap_high := --at gate_cap_delta=60f
+CROSS_AT_release_60 := --at reset_release_ns=60
+CROSS_AT_release_100 := --at reset_release_ns=100
+CROSS_AT_release_140 := --at reset_release_ns=140
+
+crossings: all $(patsubst %,build/crossings/%.log,$(CROSS_RUNS))
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	$(eval parts := $(subst ., ,$*))
+	signoff sim crossings/listune.toml $(word 1,$(parts)) --corner $(word 2,$(parts)) --samples 0 \
+	    $(CROSS_AT_$(word 3,$(parts))) --out build/crossings/$* > $@.part 2>&1; \
+	    status=$$?; mv $@.part $@; exit $$status
 
 # Run the logic testbench and the measurement tests
 test: all rtl-test
