@@ -1,71 +1,118 @@
-* Comparator offset trim search
+* Comparator offset by bisection, both swap states, after an opposite decision
 
 * Supply and bias
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 icmp vdd ib_cmp 50u
 
-* Feed the holds through 100 kOhm onto 1 pF, at a typical held level
-.param vcm=0.4 vdiff=0
-vva va_src 0 {vcm + vdiff/2}
-vvb vb_src 0 {vcm - vdiff/2}
-rva va_src va 100k
-rvb vb_src vb 100k
+* Holds as in the detector, charged through 500 ohm and kit switches.
+* B is the best hold and opens at 10 ns. A is the new hold: it carries the
+* prior difference up to 15.6 ns, then the tested one, and opens on the
+* rising edge at 20 ns, 5 ns before the strobe, as the tracking hold does.
+.param vcm=0.3 prior=0 test=0 swapped=0
+vva va_src 0 pwl(0 {vcm + prior} 15.5n {vcm + prior} 15.6n {vcm + test})
+vvb vb_src 0 {vcm}
+rva va_src va_in 500
+rvb vb_src vb_in 500
+xsa va_in sample_a va vss sg13_lv_nmos w=6u l=0.15u ng=2
+xsb vb_in sample_b vb vss sg13_lv_nmos w=6u l=0.15u ng=2
 xca va vss cap_cmim w=25.8u l=25.8u
 xcb vb vss cap_cmim w=25.8u l=25.8u
 
-* Drive clock and swap through kit buffers, swap held at 0
+* Logic through kit buffers with 100 ps edges. In the swapped case swap
+* rises with the edge that opens A, as at the start of compare swapped.
+vsa sa_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+vsb sb_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+vsw sw_src 0 pwl(0 0 20n 0 20.1n {swapped*vdd})
 vck ck_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+xbsa sample_a sa_src vdd vss sg13g2_buf_2
+xbsb sample_b sb_src vdd vss sg13g2_buf_2
+xbsw swap sw_src vdd vss sg13g2_buf_2
 xbck clk ck_src vdd vss sg13g2_buf_2
-xbsw swap vss vdd vss sg13g2_buf_2
 
 xcmp va vb swap clk dec ib_cmp vdd vss comparator
 xbdec dec_load dec vdd vss sg13g2_buf_2
 
 .options method=gear reltol=1e-4
-.save v(dec) v(vdd)
+.save v(dec) v(vdd) v(va) v(vb)
 
 .control
-* Bisect va - vb over +-30 mV in 14 steps of three decisions each,
-* lowering the upper bound on dec = 1
-let lo = -0.03
-let hi = 0.03
-let k = 0
-while k < 14
-  let mid = (lo + hi)/2
-  alterparam vdiff = $&mid
-  reset
-  tran 20p 30n
-  let d = -10
-  meas tran d find v(dec) at=29.8n
-  let vs = -10
-  meas tran vs find v(vdd) at=29.8n
-  if d < -5
-    echo "error: no decision at step $&k"
-    quit 1
+* Bisect the difference at the comparator input (the side routed to the
+* positive input minus the other) over +-10 mV in 11 steps, for each swap
+* state and with the decision before it 3 mV below and 3 mV above the
+* tested difference. The offset is the mean of the last differences decided
+* each way, read on the holds just before the strobe.
+let worst = 0
+let case = 0
+while case < 4
+  let swapped = floor(case/2)
+  let side = 1 - 2*swapped
+  let shift = 0.003*(2*(case - 2*swapped) - 1)
+  let lo = -0.01
+  let hi = 0.01
+  let dlo = 1
+  let dhi = 1
+  let k = 0
+  while k < 11
+    let mid = (lo + hi)/2
+    let test = side*mid
+    let prior = mid + shift
+    alterparam swapped = $&swapped
+    alterparam test = $&test
+    alterparam prior = $&prior
+    reset
+    tran 20p 30n
+    let d = -10
+    meas tran d find v(dec) at=29.8n
+    let vs = -10
+    meas tran vs find v(vdd) at=29.8n
+    let held = -10
+    meas tran held find v(va) at=24.9n
+    let best = -10
+    meas tran best find v(vb) at=24.9n
+    if d < -5
+      echo "error: no decision in case $&case at step $&k"
+      quit 1
+    end
+    if vs < 0.5
+      echo "error: no supply in case $&case at step $&k"
+      quit 1
+    end
+    if held < -5
+      echo "error: hold A not read in case $&case at step $&k"
+      quit 1
+    end
+    if best < -5
+      echo "error: hold B not read in case $&case at step $&k"
+      quit 1
+    end
+    let seen = side*(held - best)
+    if d > vs/2
+      let hi = mid
+      let dhi = seen
+    else
+      let lo = mid
+      let dlo = seen
+    end
+    let k = k + 1
   end
-  if vs < 0.5
-    echo "error: no supply at step $&k"
-    quit 1
-  end
-  if d > vs/2
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let k = k + 1
-end
 
-* Reject a bound that never moved, the offset then lies outside the search
-if hi > 0.0299
-  echo "error: offset above +30 mV"
-  quit 1
+  * Reject a search that never decided both ways
+  if dhi > 0.5
+    echo "error: case $&case never decided 1, offset above +10 mV"
+    quit 1
+  end
+  if dlo > 0.5
+    echo "error: case $&case never decided 0, offset below -10 mV"
+    quit 1
+  end
+  let offset = 500*(dlo + dhi)
+  echo "case $&case (swap $&swapped, prior shift $&shift V): offset $&offset mV"
+  if abs(offset) > abs(worst)
+    let worst = offset
+  end
+  let case = case + 1
 end
-if lo < -0.0299
-  echo "error: offset below -30 mV"
-  quit 1
-end
-let offset = 500*(lo + hi)
-echo "offset_mv = $&offset"
+echo "offset_mv = $&worst"
 .endc
 .end

@@ -25,37 +25,37 @@ C {lab_pin.sym} 460 -930 0 1 {name=p13 lab=pb}
 C {lab_pin.sym} 420 -900 0 0 {name=p14 lab=ib}
 C {lab_pin.sym} 460 -870 0 1 {name=p15 lab=vss}
 C {lab_pin.sym} 460 -900 0 1 {name=p16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -1000 0 0 {name=M3 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -1000 0 0 {name=M3 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -1030 0 1 {name=p17 lab=vdd}
 C {lab_pin.sym} 620 -1000 0 0 {name=p18 lab=pb}
 C {lab_pin.sym} 660 -970 0 1 {name=p19 lab=pb}
 C {lab_pin.sym} 660 -1000 0 1 {name=p20 lab=vdd}
-T {20 uA PMOS reference} 580 -1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -1000 0 0 {name=M4 l=1u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 uA PMOS reference, matched to the follower loads} 580 -1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -1000 0 0 {name=M4 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -1030 0 1 {name=p21 lab=vdd}
 C {lab_pin.sym} 820 -1000 0 0 {name=p22 lab=pb}
 C {lab_pin.sym} 860 -970 0 1 {name=p23 lab=sa}
 C {lab_pin.sym} 860 -1000 0 1 {name=p24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -1000 0 0 {name=M5 l=1u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -1000 0 0 {name=M5 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -1030 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 1020 -1000 0 0 {name=p26 lab=pb}
 C {lab_pin.sym} 1060 -970 0 1 {name=p27 lab=sb}
 C {lab_pin.sym} 1060 -1000 0 1 {name=p28 lab=vdd}
-T {30 uA follower loads, low output impedance against kickback} 780 -1070 0 0 0.2 0.2 {}
+T {20 uA follower loads, 64 um2 at 0.2 V saturation so their mismatch stays under 0.1 mV at the follower} 780 -1070 0 0 0.2 0.2 {}
 T {Hold followers} 1300 -1100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -900 0 0 {name=M6 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -900 0 0 {name=M6 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 -930 0 1 {name=p29 lab=sa}
-C {lab_pin.sym} 1320 -900 0 0 {name=p30 lab=va}
+C {lab_pin.sym} 1320 -900 0 0 {name=p30 lab=inp}
 C {lab_pin.sym} 1360 -870 0 1 {name=p31 lab=vss}
 C {lab_pin.sym} 1360 -900 0 1 {name=p32 lab=sa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -900 0 0 {name=M7 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -900 0 0 {name=M7 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 -930 0 1 {name=p33 lab=sb}
-C {lab_pin.sym} 1520 -900 0 0 {name=p34 lab=vb}
+C {lab_pin.sym} 1520 -900 0 0 {name=p34 lab=inn}
 C {lab_pin.sym} 1560 -870 0 1 {name=p35 lab=vss}
 C {lab_pin.sym} 1560 -900 0 1 {name=p36 lab=sb}
-T {40 um2 each, bulk at source in its own well.
-They sit on the holds ahead of the swap, so swap toggles
-never share charge between the holds.} 1280 -840 0 0 0.2 0.2 {}
+T {40 um2 each, bulk at source in its own well, so the gate sees Cgs
+only through the follower loss. They sit after the swap, so their offset is
+inside the two-decision check. Larger followers moved the holds as they settled.} 1280 -840 0 0 0.2 0.2 {}
 T {Input swap} 200 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -640 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -670 0 1 {name=p37 lab=vdd}
@@ -67,51 +67,51 @@ C {lab_pin.sym} 260 -550 0 1 {name=p41 lab=swapb}
 C {lab_pin.sym} 220 -520 0 0 {name=p42 lab=swap}
 C {lab_pin.sym} 260 -490 0 1 {name=p43 lab=vss}
 C {lab_pin.sym} 260 -520 0 1 {name=p44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -600 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 -630 0 1 {name=p45 lab=sa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -600 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 -630 0 1 {name=p45 lab=va}
 C {lab_pin.sym} 420 -600 0 0 {name=p46 lab=swapb}
 C {lab_pin.sym} 460 -570 0 1 {name=p47 lab=inp}
 C {lab_pin.sym} 460 -600 0 1 {name=p48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -600 0 0 {name=M11 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -630 0 1 {name=p49 lab=sa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -600 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 -630 0 1 {name=p49 lab=va}
 C {lab_pin.sym} 620 -600 0 0 {name=p50 lab=swap}
 C {lab_pin.sym} 660 -570 0 1 {name=p51 lab=inp}
 C {lab_pin.sym} 660 -600 0 1 {name=p52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -600 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -630 0 1 {name=p53 lab=sb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -600 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -630 0 1 {name=p53 lab=vb}
 C {lab_pin.sym} 820 -600 0 0 {name=p54 lab=swapb}
 C {lab_pin.sym} 860 -570 0 1 {name=p55 lab=inn}
 C {lab_pin.sym} 860 -600 0 1 {name=p56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -600 0 0 {name=M13 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 -630 0 1 {name=p57 lab=sb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -600 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 -630 0 1 {name=p57 lab=vb}
 C {lab_pin.sym} 1020 -600 0 0 {name=p58 lab=swap}
 C {lab_pin.sym} 1060 -570 0 1 {name=p59 lab=inn}
 C {lab_pin.sym} 1060 -600 0 1 {name=p60 lab=vdd}
-T {swap = 0: va to the positive side. Wide gates: at 1.08 V both
-devices are weak near 0.55 V and the swap must settle in 5 ns.} 440 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -600 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 -630 0 1 {name=p61 lab=sb}
+T {swap = 0: va to the positive side. Small switches, because they
+only charge the follower gates and their injection lands on the holds.} 440 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -600 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -630 0 1 {name=p61 lab=vb}
 C {lab_pin.sym} 1220 -600 0 0 {name=p62 lab=swap}
 C {lab_pin.sym} 1260 -570 0 1 {name=p63 lab=inp}
 C {lab_pin.sym} 1260 -600 0 1 {name=p64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -600 0 0 {name=M15 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 -630 0 1 {name=p65 lab=sb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -600 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -630 0 1 {name=p65 lab=vb}
 C {lab_pin.sym} 1420 -600 0 0 {name=p66 lab=swapb}
 C {lab_pin.sym} 1460 -570 0 1 {name=p67 lab=inp}
 C {lab_pin.sym} 1460 -600 0 1 {name=p68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -600 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 -630 0 1 {name=p69 lab=sa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -600 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 -630 0 1 {name=p69 lab=va}
 C {lab_pin.sym} 1620 -600 0 0 {name=p70 lab=swap}
 C {lab_pin.sym} 1660 -570 0 1 {name=p71 lab=inn}
 C {lab_pin.sym} 1660 -600 0 1 {name=p72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -600 0 0 {name=M17 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 -630 0 1 {name=p73 lab=sa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -600 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1860 -630 0 1 {name=p73 lab=va}
 C {lab_pin.sym} 1820 -600 0 0 {name=p74 lab=swapb}
 C {lab_pin.sym} 1860 -570 0 1 {name=p75 lab=inn}
 C {lab_pin.sym} 1860 -600 0 1 {name=p76 lab=vdd}
 T {swap = 1: vb to the positive side} 1240 -530 0 0 0.2 0.2 {}
 T {Clock inverter and preamplifiers} 200 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -340 0 0 {name=M18 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -340 0 0 {name=M18 l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -370 0 1 {name=p77 lab=vdd}
 C {lab_pin.sym} 220 -340 0 0 {name=p78 lab=clk}
 C {lab_pin.sym} 260 -310 0 1 {name=p79 lab=clkb}
@@ -121,30 +121,31 @@ C {lab_pin.sym} 260 -250 0 1 {name=p81 lab=clkb}
 C {lab_pin.sym} 220 -220 0 0 {name=p82 lab=clk}
 C {lab_pin.sym} 260 -190 0 1 {name=p83 lab=vss}
 C {lab_pin.sym} 260 -220 0 1 {name=p84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=M20 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=M20 l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -230 0 1 {name=p85 lab=ptail}
 C {lab_pin.sym} 420 -200 0 0 {name=p86 lab=ib}
 C {lab_pin.sym} 460 -170 0 1 {name=p87 lab=vss}
 C {lab_pin.sym} 460 -200 0 1 {name=p88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -300 0 0 {name=M21 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -330 0 1 {name=p89 lab=pn}
-C {lab_pin.sym} 620 -300 0 0 {name=p90 lab=inp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -300 0 0 {name=M21 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 -330 0 1 {name=p89 lab=pnc}
+C {lab_pin.sym} 620 -300 0 0 {name=p90 lab=sa}
 C {lab_pin.sym} 660 -270 0 1 {name=p91 lab=ptail}
 C {lab_pin.sym} 660 -300 0 1 {name=p92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -300 0 0 {name=M22 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -330 0 1 {name=p93 lab=pp}
-C {lab_pin.sym} 820 -300 0 0 {name=p94 lab=inn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -300 0 0 {name=M22 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -330 0 1 {name=p93 lab=ppc}
+C {lab_pin.sym} 820 -300 0 0 {name=p94 lab=sb}
 C {lab_pin.sym} 860 -270 0 1 {name=p95 lab=ptail}
 C {lab_pin.sym} 860 -300 0 1 {name=p96 lab=vss}
-T {32 um2 pair in weak inversion, 20 uA tail} 580 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 -420 0 0 {name=R1 w=0.5e-6 l=58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {32 um2 pair, 60 uA tail. A larger pair slowed the followers,
+so the 5 mV hold step before the strobe was still settling at the decision.} 580 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 -420 0 0 {name=R1 w=0.5e-6 l=19.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -450 0 0 {name=p97 lab=vdd}
 C {lab_pin.sym} 640 -390 0 0 {name=p98 lab=pn}
-C {sg13g2_pr/rppd.sym} 840 -420 0 0 {name=R2 w=0.5e-6 l=58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 -420 0 0 {name=R2 w=0.5e-6 l=19.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -450 0 0 {name=p99 lab=vdd}
 C {lab_pin.sym} 840 -390 0 0 {name=p100 lab=pp}
-T {30 kOhm loads, 0.3 V drop} 700 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 0 {name=M23 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 kOhm loads, 0.3 V drop} 700 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 0 {name=M23 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -230 0 1 {name=p101 lab=ptail2}
 C {lab_pin.sym} 1020 -200 0 0 {name=p102 lab=ib}
 C {lab_pin.sym} 1060 -170 0 1 {name=p103 lab=vss}
@@ -159,13 +160,13 @@ C {lab_pin.sym} 1460 -330 0 1 {name=p109 lab=qp}
 C {lab_pin.sym} 1420 -300 0 0 {name=p110 lab=pn}
 C {lab_pin.sym} 1460 -270 0 1 {name=p111 lab=ptail2}
 C {lab_pin.sym} 1460 -300 0 1 {name=p112 lab=vss}
-C {sg13g2_pr/rppd.sym} 1240 -420 0 0 {name=R3 w=0.5e-6 l=58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 -420 0 0 {name=R3 w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 -450 0 0 {name=p113 lab=vdd}
 C {lab_pin.sym} 1240 -390 0 0 {name=p114 lab=qn}
-C {sg13g2_pr/rppd.sym} 1440 -420 0 0 {name=R4 w=0.5e-6 l=58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 -420 0 0 {name=R4 w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 -450 0 0 {name=p115 lab=vdd}
 C {lab_pin.sym} 1440 -390 0 0 {name=p116 lab=qp}
-T {Second stage isolates the first from the latch kickback} 1180 -240 0 0 0.2 0.2 {}
+T {Second stage isolates the first from the latch kickback, 15 kOhm loads} 1180 -240 0 0 0.2 0.2 {}
 T {StrongARM latch, evaluates while clk is low} 200 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 100 0 0 {name=M26 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 70 0 1 {name=p117 lab=tail}
@@ -214,7 +215,8 @@ C {lab_pin.sym} 1860 70 0 1 {name=p149 lab=vdd}
 C {lab_pin.sym} 1820 100 0 0 {name=p150 lab=clkb}
 C {lab_pin.sym} 1860 130 0 1 {name=p151 lab=outp}
 C {lab_pin.sym} 1860 100 0 1 {name=p152 lab=vdd}
-T {x and y are left floating in reset to cut the kickback} 1580 160 0 0 0.2 0.2 {}
+T {x, y, outp and outn are all reset and equalised while clk is high,
+so no decision is left on the latch for the next one} 1580 160 0 0 0.2 0.2 {}
 T {Output inverters and SR latch} 200 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 300 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 270 0 1 {name=p153 lab=vdd}
@@ -300,8 +302,35 @@ C {lab_pin.sym} 640 590 0 0 {name=p210 lab=vss}
 T {each an estimated wire load} 200 620 0 0 0.2 0.2 {}
 T {swap inverter} 180 -460 0 0 0.2 0.2 {}
 T {clock inverter, drives tail and resets} 180 -160 0 0 0.2 0.2 {}
-T {20 uA tails mirrored from ib} 380 -140 0 0 0.2 0.2 {}
+T {60 uA and 40 uA tails mirrored from ib} 380 -140 0 0 0.2 0.2 {}
 T {8 um2: its offset is divided by the first stage gain} 1180 -210 0 0 0.2 0.2 {}
 T {strong tail, fast decision} 180 160 0 0 0.2 0.2 {}
 T {minimum resets on the outputs only} 1580 185 0 0 0.2 0.2 {}
 T {NOR latch, series PMOS four times the NMOS width} 1040 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -300 0 0 {name=M47 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 -330 0 1 {name=p217 lab=pn}
+C {lab_pin.sym} 2020 -300 0 0 {name=p218 lab=vdd}
+C {lab_pin.sym} 2060 -270 0 1 {name=p219 lab=pnc}
+C {lab_pin.sym} 2060 -300 0 1 {name=p220 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -300 0 0 {name=M48 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 -330 0 1 {name=p221 lab=pp}
+C {lab_pin.sym} 2220 -300 0 0 {name=p222 lab=vdd}
+C {lab_pin.sym} 2260 -270 0 1 {name=p223 lab=ppc}
+C {lab_pin.sym} 2260 -300 0 1 {name=p224 lab=vss}
+T {cascodes, gate at vdd, keep the pair drain capacitance and Miller off pn and pp} 1980 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 100 0 0 {name=M49 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 70 0 1 {name=p225 lab=vdd}
+C {lab_pin.sym} 2020 100 0 0 {name=p226 lab=clkb}
+C {lab_pin.sym} 2060 130 0 1 {name=p227 lab=x}
+C {lab_pin.sym} 2060 100 0 1 {name=p228 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 100 0 0 {name=M50 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 70 0 1 {name=p229 lab=vdd}
+C {lab_pin.sym} 2220 100 0 0 {name=p230 lab=clkb}
+C {lab_pin.sym} 2260 130 0 1 {name=p231 lab=y}
+C {lab_pin.sym} 2260 100 0 1 {name=p232 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 100 0 0 {name=M51 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 70 0 1 {name=p233 lab=outp}
+C {lab_pin.sym} 2420 100 0 0 {name=p234 lab=clkb}
+C {lab_pin.sym} 2460 130 0 1 {name=p235 lab=outn}
+C {lab_pin.sym} 2460 100 0 1 {name=p236 lab=vdd}
+T {reset of x and y, and the output equaliser} 1980 160 0 0 0.2 0.2 {}
