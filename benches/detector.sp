@@ -1,4 +1,4 @@
-* Detector hold step, settling and droop
+* Detector hold step at two tone levels, ripple, settling and droop
 
 * Supply and bias
 vsup vdd 0 {vdd}
@@ -7,18 +7,22 @@ idet vdd ib_det 50u
 icmp vdd ib_cmp 50u
 
 * Tone at rfout: Thevenin source of the 50 ohm tap into 50 ohm.
-* The amplitude rises by step_db when hold B starts to track.
-.param tone=0.06 step_db=0.5 fc=2.44g tstep=40n
+* The amplitude rises by step_db when hold B starts to track. The -30 dBm
+* tone leaves the LNA at 53 mV (S21 of 14.5 dB at ss_hot) to 60 mV (15.5 dB
+* at the other corners), so the step is taken at both amplitudes.
+.param tone=0.053 step_db=0.5 fc=2.44g tstep=40n toggling=0
 brf rf_src 0 v = {tone} * (time < tstep ? 1 : pwr(10, step_db/20)) * sin(2*pi*fc*time)
 rrf rf_src rfout 25
 
 * Logic through kit buffers, 100 ps edges.
 * Both holds take the first level up to 20 ns, as after an earlier code
 * of equal gain. A tracks on to 40 ns, B tracks the stepped tone from
-* 40 to 60 ns, then both hold while swap toggles at 70 + 40k and 80 + 40k ns.
+* 40 to 60 ns, then both hold. With toggling at 1, swap toggles at 70 + 40k
+* and 80 + 40k ns as in the calibration. The long run keeps swap low, so its
+* droop is the leakage alone, and the short run toggles.
 vsa sa_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 vsb sb_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0)
-vsw sw_src 0 pulse(0 {vdd} 70n 100p 100p 9.9n 40n)
+vsw sw_src 0 pulse(0 {toggling*vdd} 70n 100p 100p 9.9n 40n)
 vck ck_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 xbsa sample_a sa_src vdd vss sg13g2_buf_2
 xbsb sample_b sb_src vdd vss sg13g2_buf_2
@@ -33,12 +37,22 @@ xbdec dec_load dec vdd vss sg13g2_buf_2
 .save v(va) v(vb) v(dec) i(vsup)
 
 .control
+* Read the level with no tone at the operating point, where the tone is 0
+op
+let va0 = -10
+let va0 = v(va)
+if va0 < -5
+  echo "error: level with no tone not read"
+  quit 1
+end
+set level = "$&va0"
+
 * Cap the step at 5 ps. Coarser steps rectify the tone numerically, and
 * the detector output then wanders by about 0.3 mV with the clock edges.
 tran 5p 660n 0 5p
 
-* Read the held difference 4.5 ns after B opens and 590 ns later,
-* both at the same clock and swap phase
+* Read the held difference 4.5 ns after B opens and 590 ns later, both
+* at the same clock phase
 let va1 = -10
 let vb1 = -10
 let va2 = -10
@@ -64,6 +78,7 @@ if vb2 < -5
   quit 1
 end
 let step = 1000*(va1 - vb1)
+let swing = 1000*($level - va1)
 let droop = 1000*abs((va2 - vb2) - (va1 - vb1))
 
 * Work on the difference of the holds, because the latch kicks both alike
@@ -112,17 +127,91 @@ while t1 < tend - period
 end
 let settle = 1e9*(tlast - 40n)
 
-* Show the first two decisions and the supply current, for reading only
-meas tran d1 find v(dec) at=69.8n
-meas tran d2 find v(dec) at=79.8n
+* Show the supply current
+let idd = 10
 meas tran idd avg i(vsup) from=20n to=60n
+if idd > 5
+  echo "error: supply current not read"
+  quit 1
+end
 let imua = -1e6*idd
-echo "decisions after hold B opens, swap 0 then 1: $&d1 $&d2"
 echo "supply current while tracking: $&imua uA"
 
-echo "step_mv = $&step"
+echo "step_low_mv = $&step"
+echo "swing_low_mv = $&swing"
 echo "ripple_mv = $&ripple_mv"
 echo "settle_ns = $&settle"
 echo "droop_mv = $&droop"
+
+* Keep the step as text, because the next run starts a new plot
+set step_low = "$&step"
+
+* Repeat the step at the higher amplitude with swap toggling, to 150 ns
+alterparam tone = 0.06
+alterparam toggling = 1
+reset
+op
+let vah0 = -10
+let vah0 = v(va)
+set level = "$&vah0"
+tran 5p 150n 0 5p
+let vah1 = -10
+meas tran vah1 find v(va) at=64.5n
+let vbh1 = -10
+meas tran vbh1 find v(vb) at=64.5n
+if $level < -5
+  echo "error: level with no tone not read at 60 mV"
+  quit 1
+end
+if vah1 < -5
+  echo "error: hold A not read at 60 mV"
+  quit 1
+end
+if vbh1 < -5
+  echo "error: hold B not read at 60 mV"
+  quit 1
+end
+let step_high = 1000*(vah1 - vbh1)
+let swing_high = 1000*($level - vah1)
+
+* Take the held difference after four toggles (70, 80, 110 and 120 ns)
+* and the first two decisions, swap 0 then 1
+let vah2 = -10
+meas tran vah2 find v(va) at=144.5n
+let vbh2 = -10
+meas tran vbh2 find v(vb) at=144.5n
+let d1 = -10
+meas tran d1 find v(dec) at=69.8n
+let d2 = -10
+meas tran d2 find v(dec) at=79.8n
+if vah2 < -5
+  echo "error: hold A not read after the toggles"
+  quit 1
+end
+if vbh2 < -5
+  echo "error: hold B not read after the toggles"
+  quit 1
+end
+if d1 < -5
+  echo "error: first decision not read"
+  quit 1
+end
+if d2 < -5
+  echo "error: second decision not read"
+  quit 1
+end
+echo "decisions after hold B opens, swap 0 then 1: $&d1 $&d2"
+let toggle_loss = 1000*((vah1 - vbh1) - (vah2 - vbh2))/4
+let toggle_best = 1000*(vbh2 - vbh1)/4
+let step_least = $step_low
+if step_high < step_least
+  let step_least = step_high
+end
+echo "step_high_mv = $&step_high"
+echo "swing_high_mv = $&swing_high"
+echo "held_high_v = $&vbh1"
+echo "toggle_loss_mv = $&toggle_loss"
+echo "toggle_best_mv = $&toggle_best"
+echo "step_mv = $&step_least"
 .endc
 .end

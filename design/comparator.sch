@@ -30,32 +30,33 @@ C {lab_pin.sym} 660 -1030 0 1 {name=p17 lab=vdd}
 C {lab_pin.sym} 620 -1000 0 0 {name=p18 lab=pb}
 C {lab_pin.sym} 660 -970 0 1 {name=p19 lab=pb}
 C {lab_pin.sym} 660 -1000 0 1 {name=p20 lab=vdd}
-T {20 uA PMOS reference, matched to the follower loads} 580 -1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -1000 0 0 {name=M4 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 uA PMOS reference} 580 -1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -1000 0 0 {name=M4 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -1030 0 1 {name=p21 lab=vdd}
 C {lab_pin.sym} 820 -1000 0 0 {name=p22 lab=pb}
 C {lab_pin.sym} 860 -970 0 1 {name=p23 lab=sa}
 C {lab_pin.sym} 860 -1000 0 1 {name=p24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -1000 0 0 {name=M5 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -1000 0 0 {name=M5 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -1030 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 1020 -1000 0 0 {name=p26 lab=pb}
 C {lab_pin.sym} 1060 -970 0 1 {name=p27 lab=sb}
 C {lab_pin.sym} 1060 -1000 0 1 {name=p28 lab=vdd}
-T {20 uA follower loads, 64 um2 at 0.2 V saturation so their mismatch stays under 0.1 mV at the follower} 780 -1070 0 0 0.2 0.2 {}
+T {40 uA follower loads, 128 um2 each, so their mismatch adds under 0.2 mV at the followers} 780 -1070 0 0 0.2 0.2 {}
 T {Hold followers} 1300 -1100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -900 0 0 {name=M6 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -900 0 0 {name=M6 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 -930 0 1 {name=p29 lab=sa}
 C {lab_pin.sym} 1320 -900 0 0 {name=p30 lab=inp}
 C {lab_pin.sym} 1360 -870 0 1 {name=p31 lab=vss}
 C {lab_pin.sym} 1360 -900 0 1 {name=p32 lab=sa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -900 0 0 {name=M7 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -900 0 0 {name=M7 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 -930 0 1 {name=p33 lab=sb}
 C {lab_pin.sym} 1520 -900 0 0 {name=p34 lab=inn}
 C {lab_pin.sym} 1560 -870 0 1 {name=p35 lab=vss}
 C {lab_pin.sym} 1560 -900 0 1 {name=p36 lab=sb}
 T {40 um2 each, bulk at source in its own well, so the gate sees Cgs
 only through the follower loss. They sit after the swap, so their offset is
-inside the two-decision check. Larger followers moved the holds as they settled.} 1280 -840 0 0 0.2 0.2 {}
+inside the two-decision check. W/L of 160 keeps them near weak inversion:
+at W/L of 10 the gm was 0.15 mS and the output took 3 ns to settle.} 1280 -840 0 0 0.2 0.2 {}
 T {Input swap} 200 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -640 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -670 0 1 {name=p37 lab=vdd}
@@ -111,7 +112,7 @@ C {lab_pin.sym} 1860 -570 0 1 {name=p75 lab=inn}
 C {lab_pin.sym} 1860 -600 0 1 {name=p76 lab=vdd}
 T {swap = 1: vb to the positive side} 1240 -530 0 0 0.2 0.2 {}
 T {Clock inverter and preamplifiers} 200 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -340 0 0 {name=M18 l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -340 0 0 {name=M18 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -370 0 1 {name=p77 lab=vdd}
 C {lab_pin.sym} 220 -340 0 0 {name=p78 lab=clk}
 C {lab_pin.sym} 260 -310 0 1 {name=p79 lab=clkb}
@@ -126,44 +127,44 @@ C {lab_pin.sym} 460 -230 0 1 {name=p85 lab=ptail}
 C {lab_pin.sym} 420 -200 0 0 {name=p86 lab=ib}
 C {lab_pin.sym} 460 -170 0 1 {name=p87 lab=vss}
 C {lab_pin.sym} 460 -200 0 1 {name=p88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -300 0 0 {name=M21 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -300 0 0 {name=M21 l=1u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -330 0 1 {name=p89 lab=pnc}
 C {lab_pin.sym} 620 -300 0 0 {name=p90 lab=sa}
 C {lab_pin.sym} 660 -270 0 1 {name=p91 lab=ptail}
 C {lab_pin.sym} 660 -300 0 1 {name=p92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -300 0 0 {name=M22 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -300 0 0 {name=M22 l=1u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -330 0 1 {name=p93 lab=ppc}
 C {lab_pin.sym} 820 -300 0 0 {name=p94 lab=sb}
 C {lab_pin.sym} 860 -270 0 1 {name=p95 lab=ptail}
 C {lab_pin.sym} 860 -300 0 1 {name=p96 lab=vss}
-T {32 um2 pair, 60 uA tail. A larger pair slowed the followers,
-so the 5 mV hold step before the strobe was still settling at the decision.} 580 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 -420 0 0 {name=R1 w=0.5e-6 l=19.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {128 um2 pair for 0.5 mV offset, 60 uA tail. W/L of 128 keeps it
+near weak inversion, where the 0.3 V drop gives the most gain.} 580 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 -420 0 0 {name=R1 w=2e-6 l=77.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -450 0 0 {name=p97 lab=vdd}
 C {lab_pin.sym} 640 -390 0 0 {name=p98 lab=pn}
-C {sg13g2_pr/rppd.sym} 840 -420 0 0 {name=R2 w=0.5e-6 l=19.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 -420 0 0 {name=R2 w=2e-6 l=77.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -450 0 0 {name=p99 lab=vdd}
 C {lab_pin.sym} 840 -390 0 0 {name=p100 lab=pp}
-T {10 kOhm loads, 0.3 V drop} 700 -460 0 0 0.2 0.2 {}
+T {10 kOhm loads, 0.3 V drop, wide for matching} 700 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 0 {name=M23 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -230 0 1 {name=p101 lab=ptail2}
 C {lab_pin.sym} 1020 -200 0 0 {name=p102 lab=ib}
 C {lab_pin.sym} 1060 -170 0 1 {name=p103 lab=vss}
 C {lab_pin.sym} 1060 -200 0 1 {name=p104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -300 0 0 {name=M24 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -300 0 0 {name=M24 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -330 0 1 {name=p105 lab=qn}
 C {lab_pin.sym} 1220 -300 0 0 {name=p106 lab=pp}
 C {lab_pin.sym} 1260 -270 0 1 {name=p107 lab=ptail2}
 C {lab_pin.sym} 1260 -300 0 1 {name=p108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -300 0 0 {name=M25 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -300 0 0 {name=M25 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -330 0 1 {name=p109 lab=qp}
 C {lab_pin.sym} 1420 -300 0 0 {name=p110 lab=pn}
 C {lab_pin.sym} 1460 -270 0 1 {name=p111 lab=ptail2}
 C {lab_pin.sym} 1460 -300 0 1 {name=p112 lab=vss}
-C {sg13g2_pr/rppd.sym} 1240 -420 0 0 {name=R3 w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 -420 0 0 {name=R3 w=1e-6 l=58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 -450 0 0 {name=p113 lab=vdd}
 C {lab_pin.sym} 1240 -390 0 0 {name=p114 lab=qn}
-C {sg13g2_pr/rppd.sym} 1440 -420 0 0 {name=R4 w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 -420 0 0 {name=R4 w=1e-6 l=58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 -450 0 0 {name=p115 lab=vdd}
 C {lab_pin.sym} 1440 -390 0 0 {name=p116 lab=qp}
 T {Second stage isolates the first from the latch kickback, 15 kOhm loads} 1180 -240 0 0 0.2 0.2 {}
@@ -303,7 +304,7 @@ T {each an estimated wire load} 200 620 0 0 0.2 0.2 {}
 T {swap inverter} 180 -460 0 0 0.2 0.2 {}
 T {clock inverter, drives tail and resets} 180 -160 0 0 0.2 0.2 {}
 T {60 uA and 40 uA tails mirrored from ib} 380 -140 0 0 0.2 0.2 {}
-T {8 um2: its offset is divided by the first stage gain} 1180 -210 0 0 0.2 0.2 {}
+T {16 um2 near weak inversion: its offset is divided by the first stage gain} 1180 -210 0 0 0.2 0.2 {}
 T {strong tail, fast decision} 180 160 0 0 0.2 0.2 {}
 T {minimum resets on the outputs only} 1580 185 0 0 0.2 0.2 {}
 T {NOR latch, series PMOS four times the NMOS width} 1040 390 0 0 0.2 0.2 {}

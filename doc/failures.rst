@@ -106,10 +106,10 @@ Detector and comparator
 Follower after the swap lost the held difference
    Even 12 fF of follower input after the swap pair (1/80 of a hold) shared
    charge at every swap toggle, and 30 toggles in 600 ns lost about 36 % of
-   the held difference. Fix: one follower per hold, ahead of the swap. Droop
-   is now 0.03 to 0.05 mV over 600 ns, but the follower offset (about 0.7 mV
-   sigma) is no longer inside the two-decision check. This departs from the
-   plan, which put the followers after the swap.
+   the held difference. Fix at the time: one follower per hold, ahead of the
+   swap. That left the follower offset outside the two-decision check (in one
+   mismatch sample -1.35 mV stayed uncancelled), so the followers went back
+   after the swap, on 2 pF holds (see Swap charge on 1 pF holds).
 
 Detector settling tail
    The cascode Cgs, the drain swing of the cancellation source and the
@@ -137,7 +137,79 @@ Clock-synchronous wander in the detector bench
 
 Detector ripple above budget (open)
    The ripple at the holds is 0.27 mV peak to peak at tt and 0.51 mV at
-   ff_cold against 0.2 mV.
+   ff_cold against 0.2 mV. A 35 fF MIM on vn (2 ns with the load) and 2 pF
+   holds were added; the figures of the detector bench are in the sign-off
+   record.
+
+Detector step below 25 mV at ss_hot (open)
+   The step for 0.5 dB must reach 25 mV at every corner, but the same
+   detector gives about twice the step at ss_cold that it gives at ss_hot
+   for the same tone (weak to moderate inversion, so the square-law gain
+   falls with temperature), and the held level at ss_cold must stay above
+   about 0.12 V for the comparator followers. Attempts, each read from the
+   first 70 ns of the detector bench with a 53 mV tone (ss_hot, ss_cold,
+   ff_cold):
+
+   - 50 kOhm rppd, 15 of 20 uA cancelled (first cut): 10.9, 22.6, 18.4 mV.
+   - A PMOS load of 2/4 um in triode, gate at vss, whose resistance rises
+     with temperature: 16.5, 21.4, 10.7 mV. The load falls at 1.32 V, so
+     ff_cold lost what ss_hot gained.
+   - 10 kOhm rppd in series with that PMOS, 17.5 of 20 uA cancelled:
+     18.2, 36.3, 15.9 mV.
+   - 20 kOhm rppd with a 3/4 um PMOS: 32.0, 89.5, 18.1 mV, but the held
+     level at ss_cold fell to 0.02 to 0.11 V, where the comparator can't
+     work, and the gain near the triode edge was steep.
+   - 65 kOhm rppd, 17.5 of 20 uA cancelled by a mirror of the replica
+     current, a wider follower (with a 60 mV tone): 17.1, 35.6, 29.9 mV,
+     with the ss_cold held level at 0.13 to 0.16 V. This is the drawn
+     sizing.
+
+   Reaching 25 mV at ss_hot within the ss_cold headroom needs a square-law
+   gain that varies much less with temperature (a bias current that rises
+   with temperature) or a wider comparator input range.
+
+Slow followers after the swap
+   With the followers after the swap, a PMOS follower of 20/2 um at 20 uA
+   (W/L of 10, strong inversion, gm near 0.15 mS) into the first preamplifier
+   pair settled with a time constant of about 3 ns. A 5 mV step on a hold
+   5 ns before the strobe was then still 0.7 mV short at the decision, and
+   the offset bench read -0.68 to -1.26 mV at tt without mismatch. Doubling
+   the follower current helped little (0.66 against 0.70 mV left), while a
+   500 fF capacitor in place of the pair settled as slowly and a 50 fF one
+   settled fast, so the follower's gm was the limit. Fix: 80/0.5 um
+   followers (W/L of 160, near weak inversion) at 40 uA, which left 0.01 mV.
+
+Switch step on the tracking hold
+   Opening the 6 um sample switch stepped the tracking hold by about 5.3 mV,
+   5 ns before the strobe of the first decision, and every offset reading
+   carried part of that step (-0.44 mV at tt without mismatch). Fix: a
+   half-size dummy on each hold, driven from its own inverter. The offset
+   bench then read -0.02 to +0.01 mV without mismatch in all four cases.
+
+Latch state carried between decisions
+   The StrongARM left x and y floating while clk was high, so each decision
+   started from the state of the one before. Fix: x and y are reset, and outp
+   and outn equalised, while clk is high. With the fixes above, a decision
+   3 mV to either side just before moved the threshold by under 0.03 mV at
+   tt without mismatch.
+
+Swap charge on 1 pF holds
+   With the followers after the swap, each toggle moved a 5 mV held
+   difference by 0.28 mV (about 28 fF of follower input on 1 pF), and the
+   best hold by 0.14 mV, against 0.1 mV. Fix: 2 pF holds, which gave
+   0.16 mV and 0.08 mV.
+
+Comparator error above 0.7 mV sigma (open)
+   Three sizings were tried, each read with the offset bench at tt:
+   a 32 um2 first pair with 40 um2 followers settled too slowly (above);
+   a 128 um2 first pair of W/L 32 (moderate inversion, gain near 4) left the
+   StrongARM's own offset at about 0.65 mV referred to the holds, for about
+   1.0 mV in all (groups of devices with mismatch turned on one at a time,
+   four samples each); the same pair at W/L of 128 with a 16 um2 second pair
+   cut the latch share to 0.24 mV, and left the followers and their loads at
+   about 0.63 mV and the first pair at 0.56 mV (six samples each), about
+   0.9 mV in all. Reaching 0.7 mV needs about twice the follower and first
+   pair areas, which adds follower input on the holds and settling time.
 
 Whole circuit
 -------------
