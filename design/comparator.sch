@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Comparator with hold followers and input swap} 40 -1260 0 0 0.5 0.5 {}
+T {Comparator with input swap and followers} 40 -1260 0 0 0.5 0.5 {}
 C {ipin.sym} 60 -1160 0 0 {name=p1 lab=va}
 C {ipin.sym} 60 -1130 0 0 {name=p2 lab=vb}
 C {ipin.sym} 60 -1100 0 0 {name=p3 lab=swap}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 1060 -1030 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 1020 -1000 0 0 {name=p26 lab=pb}
 C {lab_pin.sym} 1060 -970 0 1 {name=p27 lab=sb}
 C {lab_pin.sym} 1060 -1000 0 1 {name=p28 lab=vdd}
-T {40 uA follower loads, 128 um2 each, so their mismatch adds under 0.2 mV at the followers} 780 -1070 0 0 0.2 0.2 {}
+T {40 uA follower loads, 128 um2 each, low Vdsat for the ss_cold headroom} 780 -1070 0 0 0.2 0.2 {}
 T {Hold followers} 1300 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -900 0 0 {name=M6 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 -930 0 1 {name=p29 lab=sa}
@@ -306,7 +306,7 @@ T {clock inverter, drives tail and resets} 180 -160 0 0 0.2 0.2 {}
 T {60 uA and 40 uA tails mirrored from ib} 380 -140 0 0 0.2 0.2 {}
 T {16 um2 near weak inversion: its offset is divided by the first stage gain} 1180 -210 0 0 0.2 0.2 {}
 T {strong tail, fast decision} 180 160 0 0 0.2 0.2 {}
-T {minimum resets on the outputs only} 1580 185 0 0 0.2 0.2 {}
+T {minimum-size output resets} 1580 185 0 0 0.2 0.2 {}
 T {NOR latch, series PMOS four times the NMOS width} 1040 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -300 0 0 {name=M47 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 -330 0 1 {name=p217 lab=pn}

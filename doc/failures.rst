@@ -138,8 +138,9 @@ Clock-synchronous wander in the detector bench
 Detector ripple above budget (open)
    The ripple at the holds is 0.27 mV peak to peak at tt and 0.51 mV at
    ff_cold against 0.2 mV. A 35 fF MIM on vn (2 ns with the load) and 2 pF
-   holds were added; the figures of the detector bench are in the sign-off
-   record.
+   holds brought it to 0.05 mV at tt and 0.12 mV at ff_cold, but it is still
+   0.26 mV at ss_hot and 0.27 mV at ss_cold (detector bench, schematic, one
+   run at each corner).
 
 Detector step below 25 mV at ss_hot (open)
    The step for 0.5 dB must reach 25 mV at every corner, but the same
@@ -162,7 +163,9 @@ Detector step below 25 mV at ss_hot (open)
    - 65 kOhm rppd, 17.5 of 20 uA cancelled by a mirror of the replica
      current, a wider follower (with a 60 mV tone): 17.1, 35.6, 29.9 mV,
      with the ss_cold held level at 0.13 to 0.16 V. This is the drawn
-     sizing.
+     sizing. With the 120 uA follower sink, the whole detector bench reads
+     12.5, 26.7 and 22.8 mV at 53 mV (17.6 mV at tt), and 16.0 to 33.1 mV
+     at 60 mV, with the ss_cold held level at 0.12 V.
 
    Reaching 25 mV at ss_hot within the ss_cold headroom needs a square-law
    gain that varies much less with temperature (a bias current that rises
@@ -197,7 +200,17 @@ Swap charge on 1 pF holds
    With the followers after the swap, each toggle moved a 5 mV held
    difference by 0.28 mV (about 28 fF of follower input on 1 pF), and the
    best hold by 0.14 mV, against 0.1 mV. Fix: 2 pF holds, which gave
-   0.16 mV and 0.08 mV.
+   0.16 mV and 0.08 mV (0.08 to 0.09 mV at the other corners). The held
+   difference still loses about 3.6 % a toggle (detector bench, tt), so two
+   holds 12 mV apart keep only about a third of it over 30 toggles (open).
+   The droop without toggles is under 0.01 mV over 590 ns at every corner.
+
+Detector settling above 12 ns (open)
+   After a 0.5 dB step the held difference stays outside 1 % of its final
+   value for 17.6 to 18.9 ns at the four corners, against 12 ns. Doubling
+   the follower sink to 120 uA did not shorten it (19.3 and 18.9 ns at
+   ss_hot). The cause was not isolated; the 2 pF holds and the 35 fF on vn
+   both add to it.
 
 Comparator error above 0.7 mV sigma (open)
    Three sizings were tried, each read with the offset bench at tt:
