@@ -8,9 +8,10 @@ icmp vdd ib_cmp 50u
 
 * Tone at rfout: Thevenin source of the 50 ohm tap into 50 ohm.
 * The amplitude rises by step_db when hold B starts to track. The -30 dBm
-* tone leaves the LNA at 53 mV (S21 of 14.5 dB at ss_hot) to 60 mV (15.5 dB
-* at the other corners), so the step is taken at both amplitudes.
-.param tone=0.053 step_db=0.5 fc=2.44g tstep=40n toggling=0
+* tone leaves the calibrated LNA at 39 mV (S21 of 11.85 dB at ss_hot) to
+* 50 mV (13.9 dB at ff_cold), from the sparam bench with both cores
+* extracted, so the step is taken at both amplitudes.
+.param tone=0.039 step_db=0.5 fc=2.44g tstep=40n toggling=0
 brf rf_src 0 v = {tone} * (time < tstep ? 1 : pwr(10, step_db/20)) * sin(2*pi*fc*time)
 rrf rf_src rfout 25
 
@@ -147,7 +148,7 @@ echo "droop_mv = $&droop"
 set step_low = "$&step"
 
 * Repeat the step at the higher amplitude with swap toggling, to 150 ns
-alterparam tone = 0.06
+alterparam tone = 0.05
 alterparam toggling = 1
 reset
 op

@@ -102,10 +102,10 @@ C {lab_pin.sym} 1380 -440 0 0 {name=p62 lab=vss}
 C {lab_pin.sym} 1420 -410 0 1 {name=p63 lab=nd}
 C {lab_pin.sym} 1420 -440 0 1 {name=p64 lab=vdd}
 T {gate at vss: shields pb from the nd swing} 1340 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 -500 0 0 {name=R2 w=0.5e-6 l=125e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -500 0 0 {name=R2 w=0.5e-6 l=154e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -530 0 0 {name=p65 lab=vdd}
 C {lab_pin.sym} 1600 -470 0 0 {name=p66 lab=vn}
-T {65 kOhm load, rppd for a flat temperature slope} 1540 -440 0 0 0.2 0.2 {}
+T {80 kOhm load, rppd for a flat temperature slope; sets the step at ss_hot against the headroom at ss_cold} 1540 -440 0 0 0.2 0.2 {}
 T {Follower and holds} 200 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -100 0 0 {name=M13 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -130 0 1 {name=p67 lab=pf}
