@@ -117,9 +117,11 @@ Second review
      - A configuration of kind analog for lna_core and tune_gm, with DRC,
        LVS and the S21, S11, NF, K and abs(Delta) rows on extracted netlists
        at every corner.
-     - Not built yet. The blocks are not drawn, and the pending row
-       ``analog_configuration`` holds the case until that configuration
-       passes.
+     - ``signoff/lna_core.toml`` and ``signoff/tune_gm.toml`` (kind analog)
+       check DRC, LVS and the rows core_stability_k and tune_loop on each
+       extracted cell. ``signoff/listune.toml`` gives both cells their
+       layouts, so every whole-circuit bench simulates the extracted cores
+       with the other blocks on schematic. See the README for the figures.
    * - 2
      - IIP3 is read only at the model's calibrated code, while silicon can
        stop on any code within the offset of the peak, and two-tone runs at
@@ -130,3 +132,146 @@ Second review
        the peak gain.
      - Not built yet. The model is not written, and its rows stand in
        ``signoff/pending`` with this rule in the reason.
+
+Review of the first cut
+-----------------------
+
+The first cut was run and read as a designer reads it. Each row below is a
+finding of that review with the run that covers it now. Figures name their
+bench and corner, and come from runs with lna_core and tune_gm extracted and
+the other blocks on schematic, unless the row says otherwise. The README
+gives the figures of the whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 22 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and its figure
+   * - 10
+     - beta lags by 24 to 76 degrees, so the search takes code 15 and moves
+       the match to 2.62 GHz.
+     - defeats the calibration
+     - The common-gate device is split into a pair on one source with a
+       180 ohm poly source resistor (1.4 mA), so its source pole moves up
+       and no steering device sits in the stack; the common-source path is
+       cascoded; a 4 kohm resistor on the primary cancels the quadrature
+       part from the winding capacitance.
+     - Rows ``beta_phase`` (bench sparam) and ``band_centre`` (bench
+       calibrate, fine sweep at the chosen code). beta_phase is 1.2 degrees
+       at tt and 1.4 at ff_cold, but 7.1 at ss_hot and 5.6 at ss_cold
+       (open, ``signoff/pending``). The band centre lies within 0.2 to
+       1.6 % of 2.44 GHz at the four corners without mismatch. The
+       gate-capacitance crossing is in the crossing record.
+   * - 11
+     - A flat gain dome and a 0.035 dB comparator dead zone leave the match
+       4.5 % off at one sigma.
+     - degrades the band centre
+     - A replica subtracts the detector's DC level; the comparator's
+       followers sit after the swap; the latch is reset while clk is high.
+     - Benches detector and offset, row ``band_centre``. The step for
+       0.5 dB at the calibrated level and the offset sigma stand in the
+       README. Both miss the plan's budgets (25 mV, 0.7 mV), listed in
+       ``signoff/pending``; the goal detector_margin (5 or more) is met.
+   * - 12
+     - A Q_in of 2 would double the tuning path's noise and block nf.
+     - would block nf
+     - Q_in stays near 1 (L2 5.6 nH with Ls 0.6 nH on the extracted core).
+     - Bench noise at every code: NF 3.26 dB worst at tt and 3.87 dB at
+       ss_hot (codes within 0.5 dB of the peak, which is every code).
+   * - 13
+     - The common-gate device, its 740 ohm source resistor and an
+       oversized common-source device put noise on the gate at every code.
+     - degrades nf
+     - A poly source resistor of 180 ohm, which at the same headroom has
+       half the noise current of a transistor sink; common-source gm held
+       to what the range allows.
+     - Bench noise prints the tuning path's share per code: 42 % (code 7)
+       to 58 % (code 15) at tt, and NF stays under 4.0 dB at every code and
+       corner on the schematic tune_gm (3.87 dB at ss_hot). The noise
+       current into the primary was not measured on its own.
+   * - 14
+     - Codes 0 to 3 give the same beta, and the step through zero is coarse.
+     - degrades resolution
+     - The pair's gates come from two diodes fed with the DAC current and
+       its complement, so the split follows the code linearly.
+     - Bench sparam prints beta per code and ``beta_step_min`` (0.0054 at
+       tt, every step positive). beta runs from +0.15 to -0.014 and crosses
+       zero near code 13, not between codes 7 and 8 (open, listed).
+   * - 15
+     - The DAC slews across the sign change, so codes 8 and 9 read weak.
+     - degrades search_loss
+     - Each side keeps its half step (keepers), the currents are four
+       times larger, and the vtune switches have half-size dummies.
+     - Row ``dac_error`` (bench dac, tune_gm as the load, error at the
+       sample instant): 4.9 % at tt, 11 % at ss_hot, 46 % at ss_cold,
+       6.5 % at ff_cold against 1 % (open, listed).
+   * - 16
+     - The followers' offset sits outside the two-decision check.
+     - degrades search_loss
+     - The swap pair sits on the holds, the followers after it.
+     - Bench offset bisects in both swap states; its worst case is the
+       figure of ``comparator_offset`` (30 samples at tt).
+   * - 17
+     - The preamplifier carries the last decision (a 0.9 mV dead zone).
+     - degrades the band centre
+     - The latch nodes are reset and equalised while clk is high; the
+       hold switches have half-size dummies.
+     - Bench offset after a decision 3 mV to either side: the threshold
+       moves by 0.25 mV at most without mismatch.
+   * - 18
+     - Both holds float in reset, and an asynchronous release can commit
+       code 0 on an untracked hold.
+     - could block search_loss
+     - A two-flop reset synchroniser; both holds track while reset is
+       asserted.
+     - The logic testbench releases reset at 11 phases of the clock:
+       done comes 660 to 670 ns after the release, no output is unknown.
+       The calibrate bench gives done at 665.4 ns; the reset-release sweep
+       is in the crossing record.
+   * - 19
+     - A steeper detector does not fit 1.08 V at ss_cold.
+     - would block the search
+     - Replica subtraction, slope set at the corner that gives the least.
+     - Bench detector prints the held swing and level at ss_cold and
+       ff_cold (README).
+   * - 20
+     - A range of +-4.5 % cannot re-centre 5 % coil spreads with 12 % of
+       gate capacitance.
+     - degrades the band centre
+     - The input loop was re-centred on the extracted core.
+     - Row ``band_centre`` on the extracted cores at every corner, and the
+       gate-capacitance crossing on calibrate (crossing record).
+   * - 21
+     - The calibrate arithmetic and the offset and detector readings have
+       no known-answer tests; the cosim bench cannot fail; four planted
+       measurement bugs survived.
+     - a check that cannot fail
+     - Known-answer tests; the cosim bench measures done.
+     - tests/test_calibrate.py, tests/test_rfmeas.py (each of the four
+       planted bugs fails a test), row ``cosim_done`` (done 667 ns). The
+       offset and detector readings are ngspice measures that void the run
+       when they find nothing; they have no Python tests.
+   * - 22
+     - The Makefile writes xschem's state under HOME.
+     - breaks the set-up
+     - xschem's state lives under build/home.
+     - ``make all`` as a user without root with HOME=/nonexistent passed;
+       CI runs with an empty HOME.
+   * - 23
+     - The greatest abs(Delta) sits below the rows' 0.1 GHz.
+     - cosmetic
+     - The sweep starts at 0.1 GHz.
+     - Bench sparam, 100 MHz steps from 0.1 to 20 GHz: abs(Delta) is
+       0.989 at tt.
+   * - 24
+     - The cascode leaves saturation at -25 dBm per tone.
+     - degrades linearity
+     - M2 narrowed to 220 um and the output tap widened, so the drain sees
+       about 160 ohm and swings less.
+     - Bench twotone (record outside CI, codes 0, 7 and 15, two levels 5 dB
+       apart): IIP3, IM3 slope and the cascode's margin per corner in the
+       README.
