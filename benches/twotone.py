@@ -30,7 +30,8 @@ DECK = """listune two-tone and compression runs at code {code}
 .include {root}/design/coils.spice
 .include {root}/design/listune.spice
 .include {root}/benches/logic_levels.inc
-.options method=trap reltol=1e-4
+* Gear, because trap stopped at ss_cold on a kit buffer's initial point
+.options method=gear reltol=1e-4
 
 .param emf_a=0 emf_b=0 freq_a={freq_a} freq_b={freq_b}
 
