@@ -17,55 +17,11 @@ rfin -- pad -- L2 secondary (k = 0.6) --+       |
                                         +--> sample_a, sample_b, swap, fast, done
 ```
 
-You need the sign-off tool `signoff` (installed on the build machine) besides ngspice, xschem, Icarus Verilog and Yosys. The project is signed off only when the last line of `signoff run signoff/listune.toml` reads SIGNOFF PASS. Any other verdict, SIGNOFF OPEN included, means that rows are still open, and `signoff/pending` lists them.
+## Set-up
 
-## Results
+You need the sign-off tool `signoff` (installed on the build machine) besides ngspice 45, xschem, Magic, KLayout's Python module, Icarus Verilog and Yosys with the slang frontend built in (`read_slang`, no `-m slang`). Set `PDK_ROOT` to the folder that holds `ihp-sg13g2` (for example `export PDK_ROOT=/opt/pdk`); make stops with a message when it is unset. xschem keeps its state in `build/home`, so the build works with an empty or read-only HOME.
 
-Every figure below is from the schematic (no layout is drawn yet), from the run `signoff run signoff/listune.toml` on this revision (the CI run, `bash .ci/run`, in a clean clone; verdict SIGNOFF OPEN). The worst value is taken over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, over four seeded mismatch samples at each. The value at tt is listed too.
-
-| Row | Limit | At tt | Worst | Where | Status |
-|---|---|---|---|---|---|
-| function_tt | at least 10 dB | 15.94 dB | 15.94 dB | tt | met |
-| function | at least 10 dB | 15.94 dB | 14.85 dB | ss_hot | met |
-| search_time | at most 700 ns | 645.4 ns (worst sample) | 645.4 ns | ss_hot sample 4 | met |
-| search_loss | at most 0.5 dB | 0.04 dB (worst sample) | 0.10 dB | ss_cold sample 3 | met |
-| s21_cal | at least 10 dB | 15.55 dB | 14.53 dB | ss_hot | met |
-| s11_cal | at most -8 dB | -11.63 dB | -10.38 dB | ff_cold | met |
-| nf | at most 4.5 dB | 3.88 dB | 4.30 dB | ss_hot | met |
-| nf_stretch | at most 3.0 dB | 3.88 dB | 3.88 dB | tt | missed (stretch, gates nothing) |
-| stability_k | above 1 | 2.74 | 2.74 | tt | met |
-| stability_delta | below 1 | 0.989 | 0.990 | ff_cold | met |
-| tuning_loop | at most 0.01 | 1.7e-7 | 2.3e-7 | ff_cold | met |
-| power | at most 17 mW | 7.42 mW | 7.42 mW | tt only | met |
-| comparator_offset | none (stretch) | 1.34 mV sigma | 1.34 mV | tt, 30 samples | measured |
-| detector_step | at least 0 mV (stretch) | 18.8 mV | 13.95 mV | ss_hot | met; detector_margin = 10.4 against 5 |
-| iip3, iip3_stretch, model_gain | -14 dBm, -8 dBm, 0.7 dB | | | | not built: the real-number model comes later |
-| logic_bench, logic_reset | 0, 0 | | | | not built: the logic bench comes with the model |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | | not built: the OpenROAD flow comes later |
-
-Every transistor row is met at every corner. The rows of the model, the logic bench and the flow are not built yet and stand in `signoff/pending`, with the layout, the planted faults, the crossing runs and three plan budgets that the first cut misses (the phase of beta, the tuning DAC settling and the detector ripple).
-
-Other figures of the same run at tt: the search chose code 15, which is also the peak of the AC sweep, while the least-S11 code is 0; arg(beta) lags by 24 degrees at code 0 and 38 degrees at code 15; beta runs from +0.17 (code 0) to -0.14 (code 15); Re(Zin) is 29 ohm at the peak code and 40 ohm at the least-S11 code; the tuning path makes 35 % (code 7) to 69 % (code 15) of the output noise; the comparator offset sigma is 1.34 mV over 30 samples, and the detector moves 13.95 mV for 0.5 dB at ss_hot, so the detector margin is 10.4 sigma.
-
-### Processor time
-
-The sign-off report (`report.json`) gives the time of each check only: the spec check took 632 s of wall time on 8 cores in the CI run. The processor time of one run of each bench at tt was taken by running the deck that the sign-off tool wrote again under `/usr/bin/time`, with the tool's start-up file (one thread). The calibrate decks are those of this revision; the other decks were timed from the first whole sign-off run, whose comparator had smaller swap switches and whose detector bench has been edited since.
-
-| Bench | Runs in a whole sign-off | Processor time of one run at tt |
-|---|---|---|
-| calibrate | 20 (4 corners, 16 mismatch samples) | 118 s for the transient and 5 s for the sweep, against the plan's 4 minutes |
-| sparam | 4 | 12 s |
-| noise | 4 | 9 s |
-| kick | 4 | 109 s |
-| detector | 4 | 153 s |
-| offset | 30 (mismatch at tt) | 17 s |
-
-The benches dac, bias and cosim (the tuning DAC's code table, the bias start-up and the d_cosim hookup with a fixed comparator pattern) carry no row, so `signoff run` does not run them. Run each with `signoff sim signoff/listune.toml BENCH --corner tt`.
-
-
-## Quick start
-
-Run the whole circuit through its own calibration at the typical corner:
+Run the whole circuit through its own calibration at the typical corner (this builds the netlists, the two layouts and the logic first):
 
 ```
 make && signoff sim signoff/listune.toml calibrate --corner tt --samples 0
@@ -74,10 +30,120 @@ make && signoff sim signoff/listune.toml calibrate --corner tt --samples 0
 Run the tests (the logic testbench, its synthesis check and the measurement tests):
 
 ```
-make test
+python3 -m pip install -r requirements-test.txt && make test
 ```
 
-`bash .ci/run` does what CI does: it installs what the tests import, builds everything from source, runs the tests, runs `signoff run signoff/listune.toml` whole and prints `signoff/pending`.
+`bash .ci/run` does what CI does: it installs what it uses, builds everything from source, runs the tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. The project is signed off only when the last line of `signoff run` reads SIGNOFF PASS for every configuration. Any other verdict, SIGNOFF OPEN included, means that rows are still open, and `signoff/pending` lists them with their reasons.
+
+## Results
+
+The figures below come from `bash .ci/run` in a clean clone of the revision that added the crossing runs (25 minutes on 8 cores, verdicts SIGNOFF OPEN for `listune`, SIGNOFF PASS for `lna_core` and `tune_gm`). In every whole-circuit bench lna_core and tune_gm are simulated from their extracted layouts (capacitance only) and the other blocks (tune_dac, detector, comparator, bias, the kit buffers) from their schematics, so the sign-off tool labels these rows "on the schematic". The worst value is taken over the four corners and, where the row asks for it, over four seeded mismatch samples at each.
+
+| Row | Limit | At tt | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_tt | at least 10 dB | 13.12 dB | 13.12 dB | tt | cores extracted | met |
+| function | at least 10 dB | 13.12 dB | 11.93 dB | ss_hot | cores extracted | met |
+| search_time | at most 700 ns | 665.4 ns | 665.4 ns | ss_hot sample 3 | cores extracted | met |
+| search_loss | at most 0.5 dB | 0.052 dB (worst sample) | 0.127 dB | ss_hot sample 2 | cores extracted | met |
+| s21_cal | at least 10 dB | 13.09 dB | 11.85 dB | ss_hot | cores extracted | met |
+| s11_cal | at most -8 dB | -11.21 dB | -10.79 dB | ss_hot | cores extracted | met |
+| nf | at most 4.5 dB | 3.26 dB | 3.82 dB | ss_hot | cores extracted | met |
+| nf_stretch | at most 3.0 dB | 3.26 dB | 3.26 dB | tt | cores extracted | missed (stretch, gates nothing) |
+| stability_k | above 1 | 2.80 | 2.61 | ss_cold | cores extracted | met |
+| stability_delta | below 1 | 0.989 | 0.991 | ss_cold | cores extracted | met |
+| tuning_loop | at most 0.01 | 3.1e-7 | 4.0e-7 | ff_cold | cores extracted | met |
+| power | at most 17 mW | 9.26 mW | 9.26 mW | tt only | cores extracted | met |
+| comparator_offset | none (stretch) | 1.33 mV sigma | 1.33 mV | tt, 30 samples | schematic | measured |
+| detector_step | at least 0 mV (stretch) | 11.26 mV | 8.03 mV | ss_hot | schematic | met; detector_margin = 6.0 against 5 |
+| band_centre (project row) | at most 5 % | 1.64 % | 3.28 % | ss_hot sample 2 | cores extracted | met |
+| beta_phase (project row) | at most 2 degrees | 1.17 | 7.06 | ss_hot | cores extracted | missed, pending |
+| dac_error (project row) | at most 1 % | 4.9 % | 50.5 % | ss_cold | schematic | missed, pending |
+| cosim_done (project row) | at most 700 ns | 667.4 ns | 667.4 ns | ss_hot | schematic | met |
+| bias_error (project row) | at most 5 % | 0.48 % | 0.92 % | ff_cold | schematic | met |
+| core_stability_k (lna_core) | above 1 | see Layout | | | extracted | met at every corner |
+| tune_loop (tune_gm) | at most 0.01 | see Layout | | | extracted | met at every corner |
+| iip3, iip3_stretch, model_gain | -14 dBm, -8 dBm, 0.7 dB | | | | | not built: the real-number model comes next |
+| logic_bench, logic_reset | 0, 0 | | | | | not built: the logic bench comes with the model |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | | | not built: the OpenROAD flow comes next |
+
+The planted faults of this revision are both caught in the same run: the bias mirror drawn at minimum length fails bias_error, and the lna_core guard ring without its contact row fails LVS.
+
+### Calibration at each corner
+
+The search runs on the whole circuit with the logic in d_cosim, then the same sample is swept in AC. The band centre is the least-S11 frequency at the chosen code, from a 5 MHz sweep from 2.0 to 3.0 GHz (CI run above, no mismatch).
+
+| Corner | Chosen code | AC peak code | Least-S11 code | Band centre | Gain after calibration |
+|---|---|---|---|---|---|
+| tt | 14 | 8 | 15 | 2.480 GHz (1.6 %) | 13.12 dB |
+| ss_hot | 15 | 15 | 15 | 2.445 GHz (0.2 %) | 11.93 dB |
+| ss_cold | 15 | 15 | 15 | 2.425 GHz (0.6 %) | 12.88 dB |
+| ff_cold | 7 | 8 | 15 | 2.475 GHz (1.4 %) | 13.95 dB |
+
+The gain at 2.44 GHz varies by only about 0.1 dB over the codes, because the input loop's Q is near 1, so the search stops on the first code that no later code beats by more than the comparator's error. Under mismatch the chosen codes at tt were 3, 4, 4 and 7, and the band centre stayed within 3.3 % at every corner and sample. beta is held in phase at tt and ff_cold but lags by 5.6 to 7.1 degrees at ss_cold and ss_hot, and it only reaches -0.014 at code 15 (pending rows `beta_phase` and `tuning_range`).
+
+### Schematic and extracted
+
+The same benches at tt with every block on schematic (`signoff sim ... --schematic`, no wire-load estimates left in the drawn cells' schematics) against the CI run with the cores extracted:
+
+| Figure | Schematic | Cores extracted | Change |
+|---|---|---|---|
+| s21_cal | 13.85 dB | 13.09 dB | -0.76 dB |
+| s11_cal | -11.85 dB | -11.21 dB | +0.64 dB |
+| nf | 3.20 dB | 3.26 dB | +0.06 dB |
+| least K (sparam) | 3.40 | 2.80 | -0.60 |
+| beta_phase | 1.87 degrees | 1.17 degrees | -0.70 degrees |
+| peak code, least-S11 code | 5, 0 | 8, 15 | the resonance falls, so the search moves up |
+| core_stability_k (lna_core alone) | 1.84 | 1.27 | -0.57 |
+| tune_loop (tune_gm) | 3.0e-7 | 3.0e-7 | none |
+
+The input loop (L2 5.6 nH, Ls 0.6 nH) is centred on the extracted lna_core, whose sense node carries 75 fF of wiring against the 20 fF estimated before it was drawn. On the schematic it sits about 8 % higher.
+
+### Layout
+
+| Cell | Area | Wiring capacitance | DRC | LVS | Own row |
+|---|---|---|---|---|---|
+| lna_core | 10,058 um2 | 245.8 fF | 0 errors | match | core_stability_k, least K 1.27 at tt, 1.24 at ff_cold |
+| tune_gm | 7,461 um2 | 146.9 fF | 0 errors | match | tune_loop, ring ratio 3.0e-7 at tt, 4.0e-7 at ff_cold |
+
+`layout/lna_core.tcl` and `layout/tune_gm.tcl` draw the cores in Magic (`make layout`), and `layout/extblock.py` adds the EXTBlock layer over the poly resistors and nSD over rhigh, which Magic leaves out. In lna_core, M3 (the bias diode) sits at the centroid of M1's two halves with dummies, the cascode's two halves sit over them, and the output path runs up the axis. In tune_gm, the common-gate pair is interdigitated ABBAABBA with end dummies. Both have a p+ guard ring tied to vss, and tune_gm has an n+ ring around its PMOS. The transformer must be drawn with the cold end of the primary facing the gate end of the secondary, because the winding capacitance otherwise adds a fixed beta of about +0.035.
+
+![lna_core layout](doc/lna_core_layout.png) ![tune_gm layout](doc/tune_gm_layout.png)
+
+### Linearity record
+
+`signoff sim signoff/listune.toml twotone --corner CORNER --schematic` runs two tones at 2.40 and 2.48 GHz at codes 0, 7 and 15, at -30 and -25 dBm a tone, and a single tone at code 7 from -30 to -6 dBm. It is a record outside CI (about 6 processor minutes a corner), run on the schematic, and the real-number model will take its parameters from such runs.
+
+| Corner | Least IIP3 (code) | IM3 slope | Least cascode Vds margin at -25 dBm a tone | Input P1dB (code 7) |
+|---|---|---|---|---|
+| tt | +2.4 dBm (0) | 3.01 to 3.02 dB/dB | 0.19 V | -8.4 dBm |
+| ss_hot | +3.7 dBm (7) | 2.90 dB/dB | 0.22 V | -7.7 dBm |
+| ss_cold | +1.8 dBm (0) | 3.00 dB/dB | least Vds 0.44 V | -8.0 dBm |
+| ff_cold | +1.3 dBm (0) | 3.15 to 3.17 dB/dB | 0.15 V | -9.4 dBm |
+
+At ss_cold the deck at code 15 stopped on its operating point (timestep too small at a kit buffer's internal node) with both trap and gear integration, so that corner lists codes 0 and 7 only, read from the run's records, and the cascode margin there is given as its least Vds because the saturation voltage is read from the failed code's operating point.
+
+### Crossing runs
+
+`make -k -j6 crossings` runs each block's shortest bench at fast and hot at 1.08 V, slow transistors with fast passives, fast transistors with slow passives, hot coils, the M1 gate capacitance at +-12 % and earlier reset releases. `doc/crossings.rst` records the results. Every locked row holds there; the detector margin falls to 4.6 to 4.8 at two crossings, which stands in `signoff/pending`.
+
+### Processor time
+
+The processor time of one run of each bench at one corner, from `/usr/bin/time` around `signoff sim` while the benches were designed (one thread each). The whole CI run took 10,925 processor seconds and 25 minutes of wall time on 8 cores.
+
+| Bench | Runs in a whole sign-off | Processor time of one run |
+|---|---|---|
+| calibrate | 20 (4 corners, 16 mismatch samples) | 165 to 200 s |
+| offset | 30 (mismatch at tt) | about 100 s |
+| detector | 4 | 250 to 290 s |
+| kick | 4 | 130 to 145 s |
+| noise | 4 | 34 to 37 s |
+| sparam | 4 | 21 to 23 s |
+| dac | 4 | 22 to 32 s |
+| cosim | 4 | 25 s |
+| bias | 4, and 4 more for the planted fault | 3 to 5 s |
+| core (lna_core) | 4 | about 3 s |
+| tuneloop (tune_gm) | 4 | about 17 s |
+| twotone (record) | outside CI | about 6 minutes |
 
 ## Pins
 
