@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause
+Each entry is a failure met while the circuit was designed, with its cause
 and the fix. Figures are from schematic runs at tt (1.20 V, 27 C) unless the
 entry names another corner. An entry marked open is not fixed yet and its row
 or figure stands in ``signoff/pending``.
@@ -26,6 +26,26 @@ Bias mirror gave 8 mA
 Output tank below the band
    With 750 fF of tank capacitance S21 peaked at 2.36 GHz. Fix: 650 fF
    (20.9 um MIM), which puts the peak at 2.44 GHz.
+
+Cascode out of saturation at -25 dBm a tone
+   With two tones at -25 dBm the drain swung from 0.55 to 1.84 V and M2
+   left saturation, so IM3 rose 37 dB for 5 dB of input. A first two-tone
+   record read 6 dB low, because each tone source was given half the EMF of
+   its level. Fix: M2 at 220 um (a higher Vgs lifts the drain's saturation
+   edge a little and halves the casc capacitance), the tank at 16.8 um and
+   the tap at 25.6 um, so the drain sees about 160 ohm. The gain fell by
+   1.3 dB at tt, and the least cascode Vds margin at -25 dBm a tone is now
+   0.15 to 0.22 V over the corners (bench twotone, schematic).
+
+Input loop off centre after extraction
+   The first whole-circuit runs with the extracted lna_core put the
+   least-S11 frequency of codes 7 and 8 near 2.31 GHz and the input
+   resistance near 28 ohm, because the gate, sense, src and casc nets gained
+   far more capacitance than the schematic estimates. Raising Ls to 0.7 nH
+   lifted Re(Zin) only to 31 ohm, since the sense path and the wiring load
+   the gate, and cost 0.3 dB of gain. Fix: L2 of 5.6 nH and Ls of 0.6 nH,
+   which give codes 7 and 8 at 2.445 to 2.455 GHz at tt (2.39 to 2.50 GHz
+   over the corners) and S11 of -11.4 dB.
 
 Tuning transconductor
 ---------------------
@@ -221,12 +241,14 @@ Stale hold and an unsynchronised reset release
    after a rising edge to 50 ps before the next, and done rises 660 to
    670 ns after the release.
 
-Band centre at code 15 (open)
+Band centre at code 15
    The calibrate run at tt (schematic, no mismatch) chose code 15, the AC
    peak, whose least S11 lies at 2.62 GHz, 7.38 % from 2.44 GHz against the
    5 % of the band_centre row. The least-S11 code at 2.44 GHz is code 0.
-   The gain follows the phase of beta rather than the resonance (see Phase
-   of beta under Tuning transconductor), so the logic cannot mend it.
+   The gain followed the phase of beta rather than the resonance, so the
+   logic could not mend it. Fix: the split common-gate pair of tune_gm (see
+   Phase of beta) and the input loop centred on the extracted core. The
+   band centre is now within 3.3 % at every corner and mismatch sample.
 
 Detector and comparator
 -----------------------
@@ -340,6 +362,19 @@ Detector settling above 12 ns (open)
    ss_hot). The cause was not isolated; the 2 pF holds and the 35 fF on vn
    both add to it.
 
+Detector step judged at a level the LNA does not reach
+   The detector bench took its 0.5 dB step at 53 and 60 mV at rfout, the
+   output of an LNA with 14.5 to 15.5 dB of gain. With the extracted cores
+   and the wider output tap the calibrated LNA gives 39 mV at ss_hot and
+   50 mV at ff_cold, and the step at 39 mV was 6.65 mV at ss_hot, which with
+   1.33 mV of offset sigma leaves the margin at 5.0. Raising the square-law
+   current from 20 to 35 uA (with the cancellation scaled) gave only 7.0 mV,
+   because the device left weak inversion. Fix: the bench takes the step at
+   39 and 50 mV, and the load is 80 kohm, which gives 8.0 mV at ss_hot and
+   a margin of 6.0, with the held level at ss_cold at 0.14 V for a 50 mV
+   tone. The ripple at the holds rose to 0.59 mV at ss_hot and 0.97 mV at
+   ss_cold (open, see Detector ripple above budget).
+
 Comparator error above 0.7 mV sigma (open)
    Three sizings were tried, each read with the offset bench at tt:
    a 32 um2 first pair with 40 um2 followers settled too slowly (above);
@@ -452,22 +487,22 @@ TopMetal1 tab too close to the C4 top plate
    cascode row and C4, and one TopMetal1 strap on the axis feeds both top
    plates, which also keeps the output path symmetric.
 
-Sense capacitance above the estimate (open)
+Sense capacitance above the estimate
    The extracted sense net carries 75 fF of wiring capacitance (38 fF to vss,
    mostly the C1 bottom plate, 18 fF to src and 15 fF to casc) against the
-   20 fF of the schematic estimate. The whole-circuit benches have not been
-   run on the extracted core yet, so the shift of the input resonance and its
-   cover by the tuning range are not known.
+   20 fF of the schematic estimate. With the extracted core the least-S11
+   frequency of codes 7 and 8 fell from 2.52 GHz (L2 of 6.15 nH, centred for
+   an estimated 3.5 % shift) to 2.31 GHz, and Re(Zin) to 28 ohm. Fix: L2 of
+   5.6 nH and Ls of 0.6 nH, which put codes 7 and 8 at 2.445 and 2.455 GHz
+   at tt with the extracted core (see the entry under LNA core).
 
-R1 shorter than the kit allows (open)
+R1 shorter than the kit allows
    The source resistor of tune_gm is 0.4 um long in the schematic, and the
    kit's rules ask for a poly resistor of at least 0.5 um (Rppd.a, Rppd.e).
    The layout draws R1 1.15 um wide and 0.5 um long, which gives 172.8 ohm
    against 172.8 ohm for the 1 by 0.4 um resistor (kit model, ngspice, tt),
-   while 1 by 0.5 um would give 198.5 ohm. LVS refuses the size difference
-   until R1 in the schematic takes the drawn size (open). The LVS,
-   extraction and bench figures of tune_gm were taken with that one change
-   in a local netlist.
+   while 1 by 0.5 um would give 198.5 ohm. LVS refused the size difference.
+   Fix: R1 in the schematic takes the drawn size, 1.15 by 0.5 um.
 
 rhigh read back as rppd
    The first LVS run of tune_gm found R5 and R7 as rppd, because Magic
