@@ -174,13 +174,14 @@ gives the figures of the whole sign-off run.
        followers sit after the swap; the latch is reset while clk is high.
      - Benches detector and offset, row ``band_centre``. The step for
        0.5 dB at the calibrated level and the offset sigma stand in the
-       README. Both miss the plan's budgets (25 mV, 0.7 mV), listed in
-       ``signoff/pending``; the goal detector_margin (5 or more) is met.
+       README (8.0 mV at ss_hot, 1.33 mV sigma). Both miss the plan's
+       budgets (25 mV, 0.7 mV), listed in ``signoff/pending``; the goal
+       detector_margin is 6.0 against 5.
    * - 12
      - A Q_in of 2 would double the tuning path's noise and block nf.
      - would block nf
      - Q_in stays near 1 (L2 5.6 nH with Ls 0.6 nH on the extracted core).
-     - Bench noise at every code: NF 3.26 dB worst at tt and 3.87 dB at
+     - Bench noise at every code: NF 3.26 dB worst at tt and 3.82 dB at
        ss_hot (codes within 0.5 dB of the peak, which is every code).
    * - 13
      - The common-gate device, its 740 ohm source resistor and an
@@ -191,8 +192,8 @@ gives the figures of the whole sign-off run.
        to what the range allows.
      - Bench noise prints the tuning path's share per code: 42 % (code 7)
        to 58 % (code 15) at tt, and NF stays under 4.0 dB at every code and
-       corner on the schematic tune_gm (3.87 dB at ss_hot). The noise
-       current into the primary was not measured on its own.
+       corner (3.82 dB at ss_hot). The noise current into the primary was
+       not measured on its own.
    * - 14
      - Codes 0 to 3 give the same beta, and the step through zero is coarse.
      - degrades resolution
@@ -207,8 +208,8 @@ gives the figures of the whole sign-off run.
      - Each side keeps its half step (keepers), the currents are four
        times larger, and the vtune switches have half-size dummies.
      - Row ``dac_error`` (bench dac, tune_gm as the load, error at the
-       sample instant): 4.9 % at tt, 11 % at ss_hot, 46 % at ss_cold,
-       6.5 % at ff_cold against 1 % (open, listed).
+       sample instant): 4.9 % at tt and 50.5 % at ss_cold against 1 %
+       (open, listed).
    * - 16
      - The followers' offset sits outside the two-decision check.
      - degrades search_loss
@@ -254,7 +255,8 @@ gives the figures of the whole sign-off run.
      - tests/test_calibrate.py, tests/test_rfmeas.py (each of the four
        planted bugs fails a test), row ``cosim_done`` (done 667 ns). The
        offset and detector readings are ngspice measures that void the run
-       when they find nothing; they have no Python tests.
+       when they find nothing; they have no known-answer test yet (pending
+       row ``reading_tests``).
    * - 22
      - The Makefile writes xschem's state under HOME.
      - breaks the set-up

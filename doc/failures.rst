@@ -290,7 +290,8 @@ Detector ripple above budget (open)
    ff_cold against 0.2 mV. A 35 fF MIM on vn (2 ns with the load) and 2 pF
    holds brought it to 0.05 mV at tt and 0.12 mV at ff_cold, but it is still
    0.26 mV at ss_hot and 0.27 mV at ss_cold (detector bench, schematic, one
-   run at each corner).
+   run at each corner). With the 80 kohm load it is 0.32 mV at tt, 0.59 mV at
+   ss_hot, 0.97 mV at ss_cold and 0.21 mV at ff_cold (CI run).
 
 Detector step below 25 mV at ss_hot (open)
    The step for 0.5 dB must reach 25 mV at every corner, but the same
