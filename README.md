@@ -37,7 +37,7 @@ python3 -m pip install -r requirements-test.txt && make test
 
 ## Results
 
-The figures below come from `bash .ci/run` in a clean clone of the revision that added the crossing runs (25 minutes on 8 cores, verdicts SIGNOFF OPEN for `listune`, SIGNOFF PASS for `lna_core` and `tune_gm`). In every whole-circuit bench lna_core and tune_gm are simulated from their extracted layouts (capacitance only) and the other blocks (tune_dac, detector, comparator, bias, the kit buffers) from their schematics, so the sign-off tool labels these rows "on the schematic". The worst value is taken over the four corners and, where the row asks for it, over four seeded mismatch samples at each.
+The figures below come from `bash .ci/run` in a clean clone of commit cc101be (25 minutes on 8 cores, verdicts SIGNOFF OPEN for `listune`, SIGNOFF PASS for `lna_core` and `tune_gm`). In every whole-circuit bench lna_core and tune_gm are simulated from their extracted layouts (capacitance only) and the other blocks (tune_dac, detector, comparator, bias, the kit buffers) from their schematics, so the sign-off tool labels these rows "on the schematic". The worst value is taken over the four corners and, where the row asks for it, over four seeded mismatch samples at each.
 
 | Row | Limit | At tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
