@@ -91,17 +91,7 @@ aout [code3_d code2_d code1_d code0_d sample_a_d sample_b_d swap_d fast_d done_d
 # restart for a second analysis in one ngspice process. Its analog netlist and
 # seed equal the transient deck's, so it draws the same mismatch sample.
 HELD_LOGIC = """* Logic held, code set by alter
-vcode0 code0_l 0 0
-vcode1 code1_l 0 0
-vcode2 code2_l 0 0
-vcode3 code3_l 0 0
-vclk clk_l 0 0
-vrst rst_l 0 0
-vsample_a sample_a_l 0 0
-vsample_b sample_b_l 0 0
-vswap swap_l 0 0
-vfast fast_l 0 0
-vdone done_l 0 0"""
+.include {root}/benches/held_code.inc"""
 
 TRANSIENT = """* Calibrate from power-up
 tran {step} {stop} 0 {step}
@@ -279,7 +269,7 @@ def main():
     sweep = [SWEEP.format(set_code=set_code(code, vdd), freq=F_RF_HZ, code=code) for code in CODES]
     sweep.append(FINE.format(set_code=set_code(chosen, vdd), points=FINE_POINTS,
                              start=FINE_START_HZ, stop=FINE_STOP_HZ))
-    run_deck(folder, "sweep", DECK.format(logic=HELD_LOGIC, analysis="\n".join(sweep), **common))
+    run_deck(folder, "sweep", DECK.format(logic=HELD_LOGIC.format(root=ROOT), analysis="\n".join(sweep), **common))
 
     # Compare with the AC sweep
     s21 = []

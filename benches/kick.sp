@@ -17,17 +17,7 @@ rload rfout 0 50
 ikick 0 xdut.sense pwl(0 0 5n 0 5.02n 100u 5.2n 100u 5.24n -100u 5.42n -100u 5.44n 0)
 
 * Logic held at the code under test, clock stopped
-vcode0 code0_l 0 {vdd*bit0}
-vcode1 code1_l 0 {vdd*bit1}
-vcode2 code2_l 0 {vdd*bit2}
-vcode3 code3_l 0 {vdd*bit3}
-vclk clk_l 0 0
-vrst rst_l 0 0
-vsample_a sample_a_l 0 0
-vsample_b sample_b_l 0 0
-vswap swap_l 0 0
-vfast fast_l 0 0
-vdone done_l 0 0
+.include $ROOT/benches/held_code.inc
 
 .save v(rfout)
 xdut rfin rfout vdd vss ibias clk b0 b1 b2 b3 sample_a sample_b swap fast dec listune
