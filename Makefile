@@ -32,12 +32,12 @@ build/spice/%.spice: design/%.sch
 # Draw each core from its Magic script
 # Magic writes poly resistors without EXTBlock, so the GDS gets it afterwards.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 
 layout: $(LAYOUTS)
 all: layout
 
-build/gds/%.gds: layout/%.tcl layout/extblock.py
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null

@@ -6,37 +6,8 @@ file mkdir [file join $root build gds]
 cd [file join $root build gds]
 load lna_core
 
-# Draw in microns
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc tag {text layer x y} {
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $text center $layer
-}
-
-proc place {device name x y args} {
-    box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sg13g2::$device $name {*}$args
-}
-
-# Stack metals low to high with their cuts inset
-proc stack {x1 y1 x2 y2 low high} {
-    set metals {metal1 metal2 metal3 metal4 metal5 metal6}
-    set vias {via1 via2 via3 via4 via5}
-    for {set level $low} {$level <= $high} {incr level} {
-        rect [lindex $metals [expr {$level - 1}]] $x1 $y1 $x2 $y2
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        set inset [expr {$level == 5 ? 0.42 : 0.06}]
-        rect [lindex $vias [expr {$level - 1}]] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
+# Draw with the shared procedures
+source [file join $root layout draw.tcl]
 
 # Read finger positions of the kit's MOS generator
 set pitch 0.51
