@@ -167,9 +167,11 @@ The analog top level is `design/listune.spice` (subcircuit `listune`) and the lo
 | `design/*.sch` | leaf cells as xschem schematics, netlisted by `make` into `build/spice/` |
 | `design/coils.spice` | the transformer, Ls and Lload as lumped models with Q = 10 |
 | `design/listune.spice` | the analog top level |
+| `layout/` | the Magic scripts of lna_core and tune_gm, their shared drawing procedures, the EXTBlock step and the snapshot script |
 | `rtl/` | the calibration state machine and its d_cosim wrapper |
-| `benches/` | ngspice decks and the calibration run |
-| `tools/rfmeas.py` | measurements of the benches (K, Delta, noise figure, tone, ring ratio) |
-| `tests/` | the logic testbench and the measurement tests |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures |
+| `benches/` | ngspice decks, the calibration run, the two-tone record and the included code levels |
+| `tools/rfmeas.py` | measurements of the benches (K, Delta, noise figure, beta, tone, ring ratio) |
+| `tests/` | the logic testbench, the measurement tests and the planted faults |
+| `signoff/` | the three sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs, which run outside CI |
+| `doc/` | the design review table, the design failures, the crossing record and the layout snapshots |
