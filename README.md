@@ -37,7 +37,7 @@ python3 -m pip install -r requirements-test.txt && make test
 
 ## Results
 
-The figures below come from `bash .ci/run` in a clean clone of commit cc101be (25 minutes on 8 cores, verdicts SIGNOFF OPEN for `listune`, SIGNOFF PASS for `lna_core` and `tune_gm`). In every whole-circuit bench lna_core and tune_gm are simulated from their extracted layouts (capacitance only) and the other blocks (tune_dac, detector, comparator, bias, the kit buffers) from their schematics, so the sign-off tool labels these rows "on the schematic". The worst value is taken over the four corners and, where the row asks for it, over four seeded mismatch samples at each.
+The figures below come from `bash .ci/run` in a clean clone of commit 767f0ca (25 minutes on 8 cores, verdicts SIGNOFF OPEN for `listune`, SIGNOFF PASS for `lna_core` and `tune_gm`). In every whole-circuit bench lna_core and tune_gm are simulated from their extracted layouts (capacitance only) and the other blocks (tune_dac, detector, comparator, bias, the kit buffers) from their schematics, so the sign-off tool labels these rows "on the schematic". The worst value is taken over the four corners and, where the row asks for it, over four seeded mismatch samples at each.
 
 | Row | Limit | At tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -128,7 +128,7 @@ At ss_cold the deck at code 15 stopped on its operating point (timestep too smal
 
 ### Processor time
 
-The processor time of one run of each bench at one corner, from `/usr/bin/time` around `signoff sim` while the benches were designed (one thread each). The whole CI run took 10,925 processor seconds and 25 minutes of wall time on 8 cores.
+The processor time of one run of each bench at one corner, from `/usr/bin/time` around `signoff sim` while the benches were designed (one thread each). The whole CI run took 10,534 processor seconds and 25 minutes of wall time on 8 cores.
 
 | Bench | Runs in a whole sign-off | Processor time of one run |
 |---|---|---|
