@@ -62,7 +62,7 @@ set wr_vecnames
 alterparam code = {code}
 reset
 op
-print @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss] > vdss.txt
+print @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss] > vdss_{code}.txt
 
 {runs}
 .endc
@@ -144,12 +144,24 @@ def run_deck(folder, path):
         raise rfmeas.MeasurementError(f"ngspice exited {result.returncode}, see {log_path}")
 
 
-def read_vdss(folder):
-    with open(os.path.join(folder, "vdss.txt")) as handle:
-        for line in handle:
-            if "vdss" in line and "=" in line:
-                return float(line.split("=")[1])
-    raise rfmeas.MeasurementError("no cascode vdss in vdss.txt")
+def read_vdss(folder, code):
+    """Cascode saturation voltage at the bias point of one code's deck"""
+    path = os.path.join(folder, f"vdss_{code}.txt")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise rfmeas.MeasurementError(f"{path}: file not found") from None
+    for line in lines:
+        if "vdss" in line and "=" in line:
+            try:
+                value = float(line.split("=")[1])
+            except ValueError:
+                break
+            if np.isfinite(value) and value > 0:
+                return value
+            raise rfmeas.MeasurementError(f"{path}: vdss is {value}, the operating point failed")
+    raise rfmeas.MeasurementError(f"{path}: no cascode vdss")
 
 
 def two_tone(folder, code):
@@ -200,11 +212,11 @@ def main(argv=None):
         run_deck(folder, write_deck(folder, code, runs, vdd))
 
     # Report each code, then the worst
-    vdss = read_vdss(folder)
-    print(rfmeas.format_figure("cascode_vdss_v", vdss))
     worst_intercept = None
     for code in CODES:
+        vdss = read_vdss(folder, code)
         intercepts, slope, least_vds = two_tone(folder, code)
+        print(rfmeas.format_figure(f"cascode_vdss_code_{code}_v", vdss))
         print(rfmeas.format_figure(f"iip3_code_{code}_dbm", intercepts[0]))
         print(rfmeas.format_figure(f"iip3_high_code_{code}_dbm", intercepts[1]))
         print(rfmeas.format_figure(f"im3_slope_code_{code}", slope))

@@ -81,3 +81,17 @@ def test_compression_point_absent():
 def test_compression_refuses_unpaired_lists():
     with pytest.raises(MeasurementError):
         twotone.compression_point([-30.0, -20.0, -10.0], [14.0, 13.8])
+
+
+# Cascode saturation voltage
+def test_vdss_read_per_code(tmp_path):
+    (tmp_path / "vdss_7.txt").write_text("@n.xdut.xcore.xm2.nsg13_lv_nmos[vdss] = 1.7967e-01\n")
+    assert twotone.read_vdss(tmp_path, 7) == pytest.approx(0.17967)
+
+
+def test_vdss_refuses_a_failed_or_missing_operating_point(tmp_path):
+    (tmp_path / "vdss_15.txt").write_text("@n.xdut.xcore.xm2.nsg13_lv_nmos[vdss] = nan\n")
+    (tmp_path / "vdss_0.txt").write_text("garbled\n")
+    for code in (15, 0, 7):
+        with pytest.raises(MeasurementError):
+            twotone.read_vdss(tmp_path, code)
