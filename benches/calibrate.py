@@ -194,8 +194,13 @@ def band_centre_pct(frequency, target=F_RF_HZ):
 
 # Decks
 
+def corner_parameter(name, default=None):
+    """A parameter that signoff sets with --at, under either case of its name"""
+    return os.environ.get(f"SIGNOFF_{name.upper()}", os.environ.get(f"SIGNOFF_{name}", default))
+
+
 def reset_release_s():
-    value = os.environ.get("SIGNOFF_RESET_RELEASE_NS", os.environ.get("SIGNOFF_reset_release_ns"))
+    value = corner_parameter("reset_release_ns")
     if value is None:
         return RESET_RELEASE_S
     try:
@@ -208,7 +213,7 @@ def reset_release_s():
 
 
 def gate_cap_delta():
-    value = os.environ.get("SIGNOFF_GATE_CAP_DELTA", os.environ.get("SIGNOFF_gate_cap_delta", "0"))
+    value = corner_parameter("gate_cap_delta", "0")
     if not SPICE_VALUE.match(value.strip()):
         raise MeasurementError(f"gate_cap_delta '{value}' is not a capacitance")
     return value.strip()

@@ -41,8 +41,9 @@ sparam DIR
                     abs(beta) is 0.05 or more.
 
 stability FILE [FILE ...]
-  FILE              (relative to $SIGNOFF_DIR where it is set) S_1_1 S_2_1 S_1_2 S_2_2 (complex), rising sweep that
-                    covers 0.1 to 20 GHz
+  FILE              S_1_1 S_2_1 S_1_2 S_2_2 (complex), rising sweep that
+                    covers 0.1 to 20 GHz. A relative FILE is read from
+                    $SIGNOFF_DIR where it is set.
 
 noise DIR
   DIR/noise_K.txt   sv_in out_total out_tune (real, V^2/Hz) at 2.44 GHz.
