@@ -44,83 +44,7 @@ xbdec dec_load dec vdd vss sg13g2_buf_2
 .save v(dec) v(vdd) v(va) v(vb)
 
 .control
-* Bisect the difference at the comparator input (the side routed to the
-* positive input minus the other) over +-10 mV in 11 steps, for each swap
-* state and with the decision before it 3 mV below and 3 mV above the
-* tested difference. The offset is the mean of the last differences decided
-* each way, read on the holds just before the strobe.
-let worst = 0
-let case = 0
-while case < 4
-  let swapped = floor(case/2)
-  let side = 1 - 2*swapped
-  let shift = 0.003*(2*(case - 2*swapped) - 1)
-  let lo = -0.01
-  let hi = 0.01
-  let dlo = 1
-  let dhi = 1
-  let k = 0
-  while k < 11
-    let mid = (lo + hi)/2
-    let test = side*mid
-    let prior = mid + shift
-    alterparam swapped = $&swapped
-    alterparam test = $&test
-    alterparam prior = $&prior
-    reset
-    tran 20p 30n
-    let d = -10
-    meas tran d find v(dec) at=29.8n
-    let vs = -10
-    meas tran vs find v(vdd) at=29.8n
-    let held = -10
-    meas tran held find v(va) at=24.9n
-    let best = -10
-    meas tran best find v(vb) at=24.9n
-    if d < -5
-      echo "error: no decision in case $&case at step $&k"
-      quit 1
-    end
-    if vs < 0.5
-      echo "error: no supply in case $&case at step $&k"
-      quit 1
-    end
-    if held < -5
-      echo "error: hold A not read in case $&case at step $&k"
-      quit 1
-    end
-    if best < -5
-      echo "error: hold B not read in case $&case at step $&k"
-      quit 1
-    end
-    let seen = side*(held - best)
-    if d > vs/2
-      let hi = mid
-      let dhi = seen
-    else
-      let lo = mid
-      let dlo = seen
-    end
-    let k = k + 1
-  end
-
-  * Reject a search that never decided both ways
-  if dhi > 0.5
-    echo "error: case $&case never decided 1, offset above +10 mV"
-    quit 1
-  end
-  if dlo > 0.5
-    echo "error: case $&case never decided 0, offset below -10 mV"
-    quit 1
-  end
-  let offset = 500*(dlo + dhi)
-  echo "case $&case (swap $&swapped, prior shift $&shift V): offset $&offset mV"
-  if abs(offset) > abs(worst)
-    let worst = offset
-  end
-  let case = case + 1
-end
-echo "offset_mv = $&worst"
+source $ROOT/benches/offset_search.ngs
 
 * Toggle swap on every rising edge from 20 ns with A held 5 mV above B,
 * and take the change of the held difference per toggle over 8 toggles

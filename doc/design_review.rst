@@ -254,9 +254,11 @@ gives the figures of the whole sign-off run.
      - Known-answer tests; the cosim bench measures done.
      - tests/test_calibrate.py, tests/test_rfmeas.py (each of the four
        planted bugs fails a test), row ``cosim_done`` (done 667 ns). The
-       offset and detector readings are ngspice measures that void the run
-       when they find nothing; they have no known-answer test yet (pending
-       row ``reading_tests``).
+       offset and detector readings are ngspice scripts that the benches
+       source, and tests/test_readings.py runs them on known waveforms (an
+       ideal comparator with a set offset in each swap state, holds with a
+       known step, ripple, time constant and droop, and runs too short to
+       read, which must fail).
    * - 22
      - The Makefile writes xschem's state under HOME.
      - breaks the set-up
