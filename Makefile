@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core tune_gm tune_dac detector comparator bias
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlist layout test clean crossings
+.PHONY: all netlist layout rules plots test clean crossings
 
 all: netlist rtl
 
@@ -44,6 +44,13 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 	python3 layout/extblock.py $@
 
+# Print the kit-rule margins of the drawn cores
+# signoff's DRC stays the gate; this prints LU.b and the wide-line spacing margins.
+RULES_PYTHON := $(or $(PYTHON_EXE),python3)
+
+rules: $(LAYOUTS)
+	$(RULES_PYTHON) layout/rules.py $(LAYOUTS)
+
 # Draw a layout snapshot for the documents
 doc/%_layout.png: build/gds/%.gds layout/snapshot.py
 	python3 layout/snapshot.py $< $@ --width 600 --height 900
@@ -74,7 +81,7 @@ build/crossings/%.log:
 	    status=$$?; mv $@.part $@; exit $$status
 
 # Run the logic testbench and the measurement tests
-test: all rtl-test
+test: all rtl-test rules
 	python3 -m pytest tests -q
 
 clean:
