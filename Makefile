@@ -80,6 +80,28 @@ build/crossings/%.log:
 	    $(CROSS_AT_$(word 3,$(parts))) --out build/crossings/$* > $@.part 2>&1; \
 	    status=$$?; mv $@.part $@; exit $$status
 
+# Draw the datasheet curves from one run of each bench at each corner
+# These runs are records outside CI; run them with make -j2 plots.
+PLOT_CORNERS := tt ss_hot ss_cold ff_cold
+PLOT_RUNS := $(foreach corner,$(PLOT_CORNERS),sparam.$(corner) noise.$(corner) calibrate.$(corner))
+PLOT_LOGS := $(patsubst %,build/plots/%.log,$(PLOT_RUNS))
+PLOTS := $(patsubst %,doc/plot_%.png,sparam nf gain calibration)
+
+plots: $(PLOTS)
+
+$(PLOTS) &: doc/plots.py $(PLOT_LOGS)
+	python3 doc/plots.py build/plots doc
+
+$(PLOT_LOGS): | all
+
+build/plots/%.log:
+	@mkdir -p build/plots
+	$(eval parts := $(subst ., ,$*))
+	rm -rf build/plots/$*
+	/usr/bin/time -f "$* %U s user %S s system" signoff sim signoff/listune.toml $(word 1,$(parts)) \
+	    --corner $(word 2,$(parts)) --samples 0 --out build/plots/$* > $@.part 2>&1; \
+	    status=$$?; mv $@.part $@; exit $$status
+
 # Run the logic testbench and the measurement tests
 test: all rtl-test rules
 	python3 -m pytest tests -q

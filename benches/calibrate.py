@@ -58,7 +58,7 @@ cdone done 0 20f
 
 xdut rfin rfout vdd vss ibias clk b0 b1 b2 b3 sample_a sample_b swap fast dec listune
 
-.save v(rfout) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) v(vdd) i(vdd) v(emf) v(rfin)
+.save v(rfout) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) v(vdd) i(vdd) v(emf) v(rfin) v(xdut.va) v(xdut.vb)
 
 .control
 set wr_singlescale
@@ -97,7 +97,7 @@ TRANSIENT = """* Calibrate from power-up
 tran {step} {stop} 0 {step}
 let supply_voltage = v(vdd)
 let supply_current = i(vdd)
-wrdata tran.txt v(rfout) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) supply_voltage supply_current"""
+wrdata tran.txt v(rfout) v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) supply_voltage supply_current v(xdut.va) v(xdut.vb)"""
 
 SET_CODE = """alter vcode0 dc = {bit0}
 alter vcode1 dc = {bit1}
