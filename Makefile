@@ -94,13 +94,16 @@ $(PLOTS) &: doc/plots.py $(PLOT_LOGS)
 
 $(PLOT_LOGS): | all
 
+# A missed row (beta_phase at ss_hot, for one) ends signoff sim with status 1
+# although its data files are whole, so the status is logged and plots.py
+# refuses a run folder whose files are missing or garbled.
 build/plots/%.log:
 	@mkdir -p build/plots
 	$(eval parts := $(subst ., ,$*))
 	rm -rf build/plots/$*
 	/usr/bin/time -f "$* %U s user %S s system" signoff sim signoff/listune.toml $(word 1,$(parts)) \
 	    --corner $(word 2,$(parts)) --samples 0 --out build/plots/$* > $@.part 2>&1; \
-	    status=$$?; mv $@.part $@; exit $$status
+	    echo "signoff sim exit status $$?" >> $@.part; mv $@.part $@
 
 # Run the logic testbench and the measurement tests
 test: all rtl-test rules

@@ -544,3 +544,13 @@ Tuning path capacitance after layout
    2 degrees of the row (open). Drawing the pair as four separate two-finger
    devices gave 4.3 degrees with the sources on the outer strips and 4.1
    degrees with them on the inner strips.
+
+Wide-line space missed between two wide lines
+   The first version of the kit-rule script took the space beside a wide
+   line as a region separation check of the layer against its own wide parts,
+   the form of the kit's rule deck. Through KLayout's Python module that check
+   finds nothing between two lines that are both wide, so it printed no
+   neighbour for M4.e of lna_core, whose two 11.5 um plates sit 0.67 um from
+   the next Metal4 sheet, and 1.15 um for M3.e of tune_gm, where the least
+   space is 0.395 um. Fix: the outer edges of the wide parts are checked
+   against every edge of the layer, and the tests draw pairs of wide lines.

@@ -35,8 +35,19 @@ def log(message):
 def run_folder(runs, bench, corner):
     folder = os.path.join(runs, f"{bench}.{corner}", "spec", bench, corner)
     if not os.path.isdir(folder):
-        raise MeasurementError(f"{folder}: no run folder; run signoff sim {bench} --corner {corner} first")
+        raise MeasurementError(f"{folder}: no run folder, run signoff sim {bench} --corner {corner} first")
     return folder
+
+
+def report_status(runs):
+    for corner in CORNERS:
+        for bench in ("sparam", "noise", "calibrate"):
+            path = os.path.join(runs, f"{bench}.{corner}.log")
+            status = "no log"
+            if os.path.isfile(path):
+                lines = [line for line in open(path).read().splitlines() if "exit status" in line]
+                status = lines[-1] if lines else "no exit status in the log"
+            log(f"{bench}.{corner}: {status}")
 
 
 def chosen_code(runs, corner):
@@ -164,6 +175,7 @@ def main(argv=None):
     parser.add_argument("out", help="folder for the PNGs")
     args = parser.parse_args(argv)
 
+    report_status(args.runs)
     try:
         chosen = {}
         for corner in CORNERS:

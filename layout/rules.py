@@ -1,4 +1,4 @@
-"""Kit-rule margins of a drawn cell."""
+"""Kit-rule margins of drawn cells"""
 
 import argparse
 import math
@@ -124,7 +124,7 @@ def farthest_distance(nplus, ties, dbu):
     # Bisect on the radius that covers every N+ point
     box = nplus.bbox() + ties.bbox()
     low = 0
-    high = int(math.hypot(box.width(), box.height())) + 1
+    high = int(1.01 * math.hypot(box.width(), box.height())) + 2
     if (nplus - ties).is_empty():
         return 0.0
     while high - low > 1:

@@ -1,0 +1,311 @@
+listune datasheet
+=================
+
+listune is a self-calibrating low-noise amplifier for the 2.44 GHz band on
+IHP SG13G2. It is built in sg13_lv devices for a supply of 1.08 to 1.32 V and
+a temperature of -40 to 105 C, and it gives at least 10 dB of gain with a
+matched input at every corner.
+
+The amplifier is an inductively degenerated cascode (lna_core). Its input is
+matched through a transformer whose secondary (L2) carries the gate current
+of M1 and whose primary (L1) is driven by a tuning transconductor
+(tune_gm). tune_gm senses the gate current through a small capacitor into a
+common-gate device and returns a signed, code-controlled copy of it into the
+primary. The ratio beta of primary to secondary current changes the
+inductance that the gate loop sees to L2 + beta M, so the input resonance
+moves with the code. A 4-bit sign-magnitude current DAC (tune_dac) sets beta
+through the two bias voltages vtune_p and vtune_n. The transformer, Ls and
+Lload are lumped models with a Q of 10 outside the drawn core, and the
+transformer must be drawn with the cold end of the primary facing the gate
+end of the secondary.
+
+At start-up the calibration logic steps the code through all 16 values. For
+each code a MOS square-law detector on rfout is sampled into one of two holds
+(A and B), and a StrongARM comparator compares the new hold with the hold of
+the best code so far, once directly and once with its inputs swapped. A code
+replaces the best only when both decisions say it is larger, so the
+comparator's offset turns into a dead zone instead of a bias. A win exchanges
+the roles of the two holds, so no held value is ever copied. After code 15
+the best code is applied and done is asserted.
+
+Because the input loop has a Q near 1, the gain at 2.44 GHz changes by only
+about 0.1 dB over the codes. The search therefore stops on the first code
+that no later code beats by more than the comparator's error, and its main
+benefit is the match and the noise figure at the chosen code.
+
+Pins
+----
+
+.. csv-table::
+   :header: Pin, Direction, Function
+
+   rfin, in, "RF input, 50 ohm, through the pad"
+   rfout, out, RF output into 50 ohm
+   vdd, supply, 1.08 to 1.32 V
+   vss, supply, ground
+   ibias, in, 50 uA reference current into the pin
+   clk, in, 100 MHz calibration clock
+   rst_n, in, active-low reset (calibration starts when it rises)
+   done, out, high once the best code is applied
+   code[3:0], out, the applied tuning code
+
+The analog top level is the subcircuit ``listune`` in
+``design/listune.spice`` and the logic is ``rtl/cal_fsm.sv``. In the analog
+netlist the code appears as b0 to b3, and the logic-facing nets are
+sample_a, sample_b, swap, fast, dec and the buffered clock. The logic drives
+the analog blocks through kit buffers (sg13g2_buf_2).
+
+Operating conditions
+--------------------
+
+.. csv-table::
+   :header: Quantity, Condition, Note
+
+   Supply, 1.08 to 1.32 V, 1.20 V typical
+   Temperature, -40 to 105 C, 27 C typical
+   Bias current, 50 uA into ibias, one mirror output for each block
+   Clock, 100 MHz, square wave with 100 ps edges
+   Reset release, at least 5 gate-bias time constants after the supply settles, the testbench releases rst_n 180 ns after a 20 ns supply ramp
+   Input during calibration, a 2.44 GHz tone at -30 dBm from 50 ohm, the level at which the detector is sized
+   Load, 50 ohm on rfout
+
+The gate bias of M1 settles through its poly resistor with a time constant of
+about 30 ns (8 kohm and 3.8 pF). You must keep rst_n low until it has
+settled, or the first codes are judged on an unsettled gain.
+
+Results
+-------
+
+Every row below holds at the four sign-off corners unless it names its
+corners. The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 105 C, slow
+passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V,
+-40 C, fast passives). Rows with samples are also judged over four
+fixed-seed mismatch samples at each corner.
+
+The figures come from ``bash .ci/run`` in a clean clone of commit 767f0ca.
+In the whole-circuit benches lna_core and tune_gm are simulated from their
+extracted layouts (capacitance only) and the other blocks from their
+schematics, which the table calls "cores extracted". The margin is the
+distance from the worst figure to the limit, positive when the row is met.
+
+.. csv-table::
+   :header: Row, Limit, Worst figure, Worst corner, Margin, Netlist, Status
+
+   function_tt, at least 10 dB, 13.12 dB, tt only, 3.12 dB, cores extracted, met
+   function, at least 10 dB, 11.93 dB, ss_hot, 1.93 dB, cores extracted, met
+   search_time, at most 700 ns, 665.4 ns, ss_hot sample 3, 34.6 ns, cores extracted, met
+   search_loss, at most 0.5 dB, 0.127 dB, ss_hot sample 2, 0.373 dB, cores extracted, met
+   s21_cal, at least 10 dB, 11.85 dB, ss_hot, 1.85 dB, cores extracted, met
+   s11_cal, at most -8 dB, -10.79 dB, ss_hot, 2.79 dB, cores extracted, met
+   nf, at most 4.5 dB, 3.82 dB, ss_hot, 0.68 dB, cores extracted, met
+   nf_stretch, at most 3.0 dB (stretch), 3.26 dB, tt only, -0.26 dB, cores extracted, missed (gates nothing)
+   stability_k, above 1, 2.61, ss_cold, 1.61, cores extracted, met
+   stability_delta, below 1, 0.991, ss_cold, 0.009, cores extracted, met
+   tuning_loop, at most 0.01, 4.0e-7, ff_cold, 0.01, cores extracted, met
+   iip3, at least -14 dBm, "model.iip3_dbm, bench model", , , model, to be filled from the final run
+   iip3_stretch, at least -8 dBm (stretch), "model.iip3_dbm, bench model", tt only, , model, to be filled from the final run
+   model_gain, at most 0.7 dB, "model.gain_error_db, bench model", , , model against cores extracted, to be filled from the final run
+   power, at most 17 mW, 9.26 mW, tt only, 7.74 mW, cores extracted, met
+   comparator_offset, none (stretch), 1.33 mV sigma, "tt only, 30 samples", , schematic, measured
+   detector_step, at least 0 mV (stretch), 8.03 mV, ss_hot, 8.03 mV, schematic, met
+   detector_margin (goal), at least 5, 6.0, "ss_hot step, tt offset", 1.0, schematic, met
+   logic_bench, 0 failures, "logic.failures, bench logic", tt only, , RTL with the model, to be filled from the final run
+   logic_reset, 0 unknowns, "logic.reset_unknowns, bench logic", tt only, , RTL in Icarus, to be filled from the final run
+   flow_violations, 0, "flow.route_violations, bench flow", tt only, , routed logic, to be filled from the final run
+   flow_setup, at least 0 ns, "flow.setup_slack_ns, bench flow", slow and fast with 5 % derate, , routed logic, to be filled from the final run
+   flow_hold, at least 0 ns, "flow.hold_slack_ns, bench flow", slow and fast with 5 % derate, , routed logic, to be filled from the final run
+   band_centre (project), at most 5 %, 3.28 %, ss_hot sample 2, 1.72 %, cores extracted, met
+   beta_phase (project), at most 2 deg, 7.06 deg, ss_hot, -5.06 deg, cores extracted, missed (open)
+   dac_error (project), at most 1 %, 50.5 %, ss_cold, -49.5 %, schematic, missed (open)
+   cosim_done (project), at most 700 ns, 667.4 ns, ss_hot, 32.6 ns, schematic, met
+   bias_error (project), at most 5 %, 0.92 %, ff_cold, 4.08 %, schematic, met
+   core_stability_k (lna_core), above 1, 1.24, ff_cold, 0.24, extracted, met
+   tune_loop (tune_gm), at most 0.01, 4.0e-7, ff_cold, 0.01, extracted, met
+
+The detector margin is the least detector step over the corners divided by
+the comparator offset sigma. The noise figure is taken from ``.noise`` with
+the source resistor at 290 K, because ngspice has no periodic noise analysis
+and its devices make no noise in a transient. Rows s21_cal, s11_cal and nf
+take the worst code within 0.5 dB of the peak gain, so they hold for any code
+that the search can choose.
+
+Calibration at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The band centre is the frequency of least S11 at the chosen code, from a
+sweep of 2.0 to 3.0 GHz in 5 MHz steps (same CI run, no mismatch).
+
+.. csv-table::
+   :header: Corner, Chosen code, AC peak code, Least-S11 code, Band centre, Gain after calibration
+
+   tt, 14, 8, 15, 2.480 GHz (1.6 %), 13.12 dB
+   ss_hot, 15, 15, 15, 2.445 GHz (0.2 %), 11.93 dB
+   ss_cold, 15, 15, 15, 2.425 GHz (0.6 %), 12.88 dB
+   ff_cold, 7, 8, 15, 2.475 GHz (1.4 %), 13.95 dB
+
+Under mismatch the codes chosen at tt were 3, 4, 4 and 7, and the band centre
+stayed within 3.3 % of 2.44 GHz at every corner and sample.
+
+Linearity
+~~~~~~~~~
+
+The schematic two-tone record (bench twotone, 2.40 and 2.48 GHz, codes 0, 7
+and 15, outside CI) gives a least IIP3 of +1.3 dBm (ff_cold, code 0) and an
+input 1 dB compression point of -9.4 to -7.7 dBm at code 7 over the corners.
+The iip3 rows are judged on the real-number model, whose parameters come from
+such runs.
+
+Calibration sequence
+--------------------
+
+After rst_n rises, a two-flop synchroniser releases the logic on one clock
+edge. While reset is asserted both holds track the detector. The logic then
+spends four 10 ns cycles on each code k from 0 to 15.
+
+.. csv-table::
+   :header: Cycle, Action
+
+   settle, "code k is applied and fast is high, so the vtune bias resistors are shorted. The hold that is not the best tracks the detector, and swap routes (new, best) to the comparator."
+   sample, fast is low. The tracking hold opens at the end of the cycle.
+   compare, the comparator evaluates while clk is low and decision d1 is taken at the next rising edge.
+   compare swapped, "swap routes (best, new), and decision d2 is taken at the next rising edge."
+
+Code k replaces the best when k is 0, or when d1 says that the new hold is
+larger and d2 agrees. swap changes only at the start of settle and of compare
+swapped, never on the edge where a hold opens. After code 15 the best code
+is applied with fast high for one more cycle, and done rises.
+
+.. csv-table::
+   :header: Event, Time after rst_n rises, Source
+
+   first settle cycle, 2 to 3 clock cycles, synchroniser and start cycle
+   done asserted, 665.4 ns at ss_hot (worst) and tt, calibrate bench (cores extracted)
+   done asserted, 660 to 670 ns, logic testbench releasing reset at eleven phases of the clock
+   limit, 700 ns, search_time
+
+The code and done stay fixed after done until rst_n is asserted again.
+
+Curves
+------
+
+The curves below were drawn by ``doc/plots.py`` through ``make -j2 plots``,
+which runs the sparam, noise and calibrate benches once at each corner
+through signoff without mismatch (lna_core and tune_gm extracted, the other
+blocks on schematic) and reads the data files that each run leaves in
+``build/plots/``. They are records outside CI, drawn on the commit that added
+this datasheet.
+
+.. image:: plot_sparam.png
+
+S21 and S11 at the code that the search chose at each corner, from the
+sparam bench's sweep in 100 MHz steps. CURVE_SPARAM
+
+.. image:: plot_gain.png
+
+S21 at 2.44 GHz against the code at each corner, with the chosen code
+marked. CURVE_GAIN
+
+.. image:: plot_nf.png
+
+Noise figure at 2.44 GHz against the code at each corner, from the noise
+bench. CURVE_NF
+
+.. image:: plot_calibration.png
+
+The calibration transient at tt. The upper panel shows both held outputs,
+the middle panel their difference and the lower panel the applied code.
+CURVE_CAL
+
+Layout
+------
+
+.. csv-table::
+   :header: Cell, Area, Wiring capacitance, DRC, LVS
+
+   lna_core, "10,058 um2", 245.8 fF, 0 errors, match
+   tune_gm, "7,461 um2", 146.9 fF, 0 errors, match
+
+.. image:: lna_core_layout.png
+   :width: 45 %
+
+.. image:: tune_gm_layout.png
+   :width: 45 %
+
+In lna_core (left) the bias diode M3 sits at the centroid of the two halves
+of M1 with dummies, the cascode halves sit over them and the output path runs
+up the axis. In tune_gm (right) the common-gate pair is interdigitated ABBAABBA
+with end dummies. Both cores have a p+ guard ring tied to vss, and tune_gm has
+an n+ ring around its PMOS. The snapshots are made by ``make
+doc/lna_core_layout.png`` and ``make doc/tune_gm_layout.png``.
+
+Kit-rule margins
+~~~~~~~~~~~~~~~~
+
+``make rules`` runs ``layout/rules.py`` on both drawn GDS files and prints
+the margin of two of the kit's rules from the SG13G2 layout rules. The first
+is LU.b (section 7.2, latch-up), which asks that every part of an N+ Activ
+area outside NWell lies within 20 um of a contacted substrate tie (p+ Activ
+outside NWell). The second is the space beside a wide line: 0.22 um on
+Metal1 (M1.e, lines 0.3 um wide or more), 0.24 um on Metal2 to Metal5 (Mn.e,
+0.39 um or more) over a parallel run above 1 um, 0.6 um where width and run
+both pass 10 um (M1.f, Mn.f), and 5 um on TopMetal2 (TM2.bR, 5 um wide, run
+above 50 um). The script compares the edges of the wide parts with every
+edge of the same layer. The sign-off DRC remains the gate, and these margins
+judge nothing for sign-off.
+
+The figures below come from ``make rules`` on the GDS files that ``make``
+draws from the layout scripts of this revision. A space is the least one
+found beside a wide line of that rule, and "no wide line" means that the cell
+draws no line that wide on that layer.
+
+.. csv-table::
+   :header: Rule, Limit, lna_core, Margin, tune_gm, Margin
+
+   LU.b, at most 20 um to a tie, 12.37 um, 7.63 um, 13.30 um, 6.70 um
+   M1.e, at least 0.22 um, 0.320 um, 0.100 um, 0.320 um, 0.100 um
+   M1.f, at least 0.6 um, no wide line, , no wide line,
+   M2.e, at least 0.24 um, 0.350 um, 0.110 um, 0.350 um, 0.110 um
+   M2.f, at least 0.6 um, no wide line, , no wide line,
+   M3.e, at least 0.24 um, 0.245 um, 0.005 um, 0.395 um, 0.155 um
+   M3.f, at least 0.6 um, no wide line, , no wide line,
+   M4.e, at least 0.24 um, 0.670 um, 0.430 um, 0.400 um, 0.160 um
+   M4.f, at least 0.6 um, 0.670 um, 0.070 um, no wide line,
+   M5.e, at least 0.24 um, 0.600 um, 0.360 um, 0.800 um, 0.560 um
+   M5.f, at least 0.6 um, 2.000 um, 1.400 um, 1.600 um, 1.000 um
+   TM2.bR, at least 5 um, no TopMetal2, , no TopMetal2,
+
+Every rule is met in both cells. The tightest margin is 5 nm on Metal3 in
+lna_core. Note that a region separation check of a layer against its own
+wide parts, the form in which the kit's rule deck writes these rules, finds
+nothing between two lines that are both wide when it is run through KLayout's
+Python module. It found none of the M4.e, M5.e and M5.f spaces of lna_core,
+and 1.15 um in place of 0.395 um on Metal3 of tune_gm, so the script compares
+edges instead. The kit's deck itself was not run on such a case.
+
+Open rows
+---------
+
+The rows below stand in ``signoff/pending``, so no release can be cut yet.
+
+.. csv-table::
+   :header: Item, Kind, Reason
+
+   "iip3, model_gain", locked rows, "the real-number model and its bench are not yet in the sign-off run, IIP3 must be the worst over every code within 0.5 dB of the peak gain"
+   "logic_bench, logic_reset", locked rows, "the self-checking bench around the model and the Icarus reset test are not yet in the sign-off run, the logic testbench of make test checks reset for unknowns at eleven release phases meanwhile"
+   "flow_violations, flow_setup, flow_hold", locked rows, the OpenROAD flow of the logic is not yet in the sign-off run
+   beta_phase, project row, "beta lags by 7.1 degrees at ss_hot and 5.6 degrees at ss_cold against 2 degrees, while tt and ff_cold are met"
+   dac_error, project row, "the charge of the vtune switches leaves vtune 50.5 % off its settled step at the sample instant at ss_cold, against 1 %"
+   "fault_circuit_model, fault_logic", planted faults, a circuit fault that moves a figure of the model and a logic fault come with the model and the logic bench
+   tuning_range, plan budget, "beta runs from +0.15 at code 0 to -0.014 at code 15 at tt, against +-0.2 with its zero between codes 7 and 8, because a stronger common-source device would raise the noise figure at code 15 above 4.5 dB at ss_hot"
+   detector_step_budget, plan budget, "the held step for 0.5 dB is 8.0 mV at ss_hot against 25 mV, because the held level at ss_cold bounds the detector gain"
+   comparator_error, plan budget, "the comparator error sigma is 1.33 mV at tt (offset and memory, 30 samples) against 0.7 mV"
+   detector_ripple, plan budget, "the ripple at the hold is 0.32 mV at tt, 0.59 mV at ss_hot and 0.97 mV at ss_cold against 0.2 mV"
+   detector_settling, plan budget, the held output settles in 18.9 to 19.3 ns against 12 ns
+   toggle_loss, plan budget, "the held difference loses about 3.6 % at each swap toggle, so two holds 12 mV apart keep about a third of it after 30 toggles against 0.5 mV lost in 600 ns"
+   detcmp_current, plan budget, the detector and comparator draw 0.45 to 0.55 mA against 0.4 mA
+   crossing_detector_margin, crossing, "the detector step falls to 6.3 mV (fast and hot at low supply) and 6.1 mV (slow transistors with fast passives), so the detector margin would be 4.6 to 4.8 against 5"
+   reading_tests, tests, the readings of the offset and detector benches have no known-answer test of their own
+
+The rows beta_phase and dac_error do not stop the calibration from meeting
+function, search_loss and band_centre at every corner, but they stay open
+until they are met or shown to be out of reach.
