@@ -122,6 +122,12 @@ distance from the worst figure to the limit, positive when the row is met.
    core_stability_k (lna_core), above 1, 1.24, ff_cold, 0.24, extracted, met
    tune_loop (tune_gm), at most 0.01, 4.0e-7, ff_cold, 0.01, extracted, met
 
+The CI run gives the two drawn cells' own rows at tt and ff_cold only. One
+``signoff sim`` run of each at every corner on the commit that added this
+datasheet gave a least K of 1.27, 1.28, 1.30 and 1.24 (core bench) and a
+ring ratio of 3.0e-7, 2.3e-7, 2.5e-7 and 4.0e-7 (tuneloop bench) at tt,
+ss_hot, ss_cold and ff_cold, so ff_cold is the worst corner of both.
+
 The detector margin is the least detector step over the corners divided by
 the comparator offset sigma. The noise figure is taken from ``.noise`` with
 the source resistor at 290 K, because ngspice has no periodic noise analysis
@@ -193,28 +199,43 @@ which runs the sparam, noise and calibrate benches once at each corner
 through signoff without mismatch (lna_core and tune_gm extracted, the other
 blocks on schematic) and reads the data files that each run leaves in
 ``build/plots/``. They are records outside CI, drawn on the commit that added
-this datasheet.
+this datasheet, and their chosen codes and done times equal those of the CI
+run above. You need matplotlib for the script (``python3 -m pip install
+matplotlib``).
 
 .. image:: plot_sparam.png
 
 S21 and S11 at the code that the search chose at each corner, from the
-sparam bench's sweep in 100 MHz steps. CURVE_SPARAM
+sparam bench's sweep in 100 MHz steps. S11 stays below -10 dB from 2.3 GHz to at least 2.6 GHz at every
+corner, and S21 peaks at 12.1 dB (ss_hot) to 14.1 dB (ff_cold) within one
+step of 2.44 GHz.
 
 .. image:: plot_gain.png
 
 S21 at 2.44 GHz against the code at each corner, with the chosen code
-marked. CURVE_GAIN
+marked. The gain changes by only 0.05 to 0.19 dB over the 16 codes at a corner,
+so the search may end on any code near the flat top. It chose code 14 at tt,
+code 15 at ss_hot and ss_cold and code 7 at ff_cold, each within 0.005 dB of
+the best code of the sweep.
 
 .. image:: plot_nf.png
 
 Noise figure at 2.44 GHz against the code at each corner, from the noise
-bench. CURVE_NF
+bench. The tuning path adds the least noise at codes 7 and 8, where its current is
+smallest. At the codes chosen here the noise figure is 3.18 dB at tt,
+3.82 dB at ss_hot, 2.69 dB at ss_cold and 2.08 dB at ff_cold, so the end
+codes chosen at tt, ss_hot and ss_cold cost about 0.6 dB against the least over
+the codes.
 
 .. image:: plot_calibration.png
 
 The calibration transient at tt. The upper panel shows both held outputs,
 the middle panel their difference and the lower panel the applied code.
-CURVE_CAL
+rst_n rises at 200 ns and done at 865.5 ns (665.4 ns later), with
+code 14 applied. Note that the held level is still falling from the
+power-up transient during the first five codes, from about 432 mV to
+424.5 mV, while the gain differences between all 16 codes move it by only
+about 2.5 mV (11.3 mV for 0.5 dB at tt).
 
 Layout
 ------

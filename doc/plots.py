@@ -85,7 +85,7 @@ def plot_sparam(runs, chosen, path):
         axes.axvline(F_RF_GHZ, color="grey", linewidth=0.8, linestyle="--")
         axes.grid(True, alpha=0.3)
     upper.legend(fontsize=8)
-    upper.set_title(f"S-parameters at the chosen code, {NETLIST}, 100 MHz steps", fontsize=10)
+    upper.set_title(f"S21 and S11 at the chosen code, {NETLIST}", fontsize=10)
     save(figure, path)
 
 
@@ -127,7 +127,7 @@ def plot_gain(runs, chosen, path):
     axes.set_ylabel("S21 at 2.44 GHz (dB)")
     axes.set_xticks(list(CODES))
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, loc="center right")
     axes.set_title(f"Gain against code at every corner, {NETLIST}", fontsize=10)
     save(figure, path)
 
