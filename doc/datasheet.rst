@@ -2,9 +2,8 @@ listune datasheet
 =================
 
 listune is a self-calibrating low-noise amplifier for the 2.44 GHz band on
-IHP SG13G2. It is built in sg13_lv devices for a supply of 1.08 to 1.32 V and
-a temperature of -40 to 105 C, and it gives at least 10 dB of gain with a
-matched input at every corner.
+IHP SG13G2. It is built in sg13_lv devices, and it gives at least 10 dB of
+gain with a matched input over the whole supply and temperature range.
 
 The amplifier is an inductively degenerated cascode (lna_core). Its input is
 matched through a transformer whose secondary (L2) carries the gate current
@@ -15,9 +14,7 @@ primary. The ratio beta of primary to secondary current changes the
 inductance that the gate loop sees to L2 + beta M, so the input resonance
 moves with the code. A 4-bit sign-magnitude current DAC (tune_dac) sets beta
 through the two bias voltages vtune_p and vtune_n. The transformer, Ls and
-Lload are lumped models with a Q of 10 outside the drawn core, and the
-transformer must be drawn with the cold end of the primary facing the gate
-end of the secondary.
+Lload are lumped models with a Q of 10 outside the drawn core.
 
 At start-up the calibration logic steps the code through all 16 values. For
 each code a MOS square-law detector on rfout is sampled into one of two holds
@@ -28,8 +25,8 @@ comparator's offset turns into a dead zone instead of a bias. A win exchanges
 the roles of the two holds, so no held value is ever copied. After code 15
 the best code is applied and done is asserted.
 
-Because the input loop has a Q near 1, the gain at 2.44 GHz changes by only
-about 0.1 dB over the codes. The search therefore stops on the first code
+Because the input loop has a Q near 1, the gain at 2.44 GHz changes little
+over the codes. The search therefore stops on the first code
 that no later code beats by more than the comparator's error, and its main
 benefit is the match and the noise figure at the chosen code.
 
@@ -41,10 +38,10 @@ Pins
 
    rfin, in, "RF input, 50 ohm, through the pad"
    rfout, out, RF output into 50 ohm
-   vdd, supply, 1.08 to 1.32 V
+   vdd, supply, positive supply
    vss, supply, ground
-   ibias, in, 50 uA reference current into the pin
-   clk, in, 100 MHz calibration clock
+   ibias, in, bias reference current into the pin
+   clk, in, calibration clock
    rst_n, in, active-low reset (calibration starts when it rises)
    done, out, high once the best code is applied
    code[3:0], out, the applied tuning code
@@ -76,7 +73,7 @@ settled, or the first codes are judged on an unsettled gain.
 Results
 -------
 
-Every row below holds at the four sign-off corners unless it names its
+Every row below is judged at the four sign-off corners unless it names its
 corners. The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 105 C, slow
 passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V,
 -40 C, fast passives). Rows with samples are also judged over four
@@ -104,7 +101,7 @@ distance from the worst figure to the limit, positive when the row is met.
    tuning_loop, at most 0.01, 4.0e-7, ff_cold, 0.01, cores extracted, met
    iip3, at least -14 dBm, "model.iip3_dbm, bench model", , , model, to be filled from the final run
    iip3_stretch, at least -8 dBm (stretch), "model.iip3_dbm, bench model", tt only, , model, to be filled from the final run
-   model_gain, at most 0.7 dB, "model.gain_error_db, bench model", , , model against cores extracted, to be filled from the final run
+   model_gain, at most 0.7 dB, "model.gain_error_db, bench model", , , model against transistors, to be filled from the final run
    power, at most 17 mW, 9.26 mW, tt only, 7.74 mW, cores extracted, met
    comparator_offset, none (stretch), 1.33 mV sigma, "tt only, 30 samples", , schematic, measured
    detector_step, at least 0 mV (stretch), 8.03 mV, ss_hot, 8.03 mV, schematic, met
@@ -132,8 +129,8 @@ The detector margin is the least detector step over the corners divided by
 the comparator offset sigma. The noise figure is taken from ``.noise`` with
 the source resistor at 290 K, because ngspice has no periodic noise analysis
 and its devices make no noise in a transient. Rows s21_cal, s11_cal and nf
-take the worst code within 0.5 dB of the peak gain, so they hold for any code
-that the search can choose.
+take the worst code within 0.5 dB of the peak gain, so they hold for every
+code that meets search_loss.
 
 Calibration at each corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -179,7 +176,8 @@ spends four 10 ns cycles on each code k from 0 to 15.
 Code k replaces the best when k is 0, or when d1 says that the new hold is
 larger and d2 agrees. swap changes only at the start of settle and of compare
 swapped, never on the edge where a hold opens. After code 15 the best code
-is applied with fast high for one more cycle, and done rises.
+is applied and done rises on the same edge. fast stays high for one more
+cycle, so vtune settles through the shorted resistors.
 
 .. csv-table::
    :header: Event, Time after rst_n rises, Source
@@ -187,7 +185,6 @@ is applied with fast high for one more cycle, and done rises.
    first settle cycle, 2 to 3 clock cycles, synchroniser and start cycle
    done asserted, 665.4 ns at ss_hot (worst) and tt, calibrate bench (cores extracted)
    done asserted, 660 to 670 ns, logic testbench releasing reset at eleven phases of the clock
-   limit, 700 ns, search_time
 
 The code and done stay fixed after done until rst_n is asserted again.
 
@@ -206,36 +203,36 @@ matplotlib``).
 .. image:: plot_sparam.png
 
 S21 and S11 at the code that the search chose at each corner, from the
-sparam bench's sweep in 100 MHz steps. S11 stays below -10 dB from 2.3 GHz to at least 2.6 GHz at every
-corner, and S21 peaks at 12.1 dB (ss_hot) to 14.1 dB (ff_cold) within one
-step of 2.44 GHz.
+sparam bench's sweep in 100 MHz steps. S11 stays below -10 dB from 2.3 GHz
+to at least 2.6 GHz at every corner, and S21 peaks at 12.1 dB (ss_hot) to
+14.1 dB (ff_cold) within one step of 2.44 GHz.
 
 .. image:: plot_gain.png
 
 S21 at 2.44 GHz against the code at each corner, with the chosen code
-marked. The gain changes by only 0.05 to 0.19 dB over the 16 codes at a corner,
-so the search may end on any code near the flat top. It chose code 14 at tt,
+marked. The gain changes by only 0.05 to 0.19 dB over the 16 codes at a
+corner, so the search may end on any code near the flat top. It chose code 14 at tt,
 code 15 at ss_hot and ss_cold and code 7 at ff_cold, each within 0.005 dB of
 the best code of the sweep.
 
 .. image:: plot_nf.png
 
 Noise figure at 2.44 GHz against the code at each corner, from the noise
-bench. The tuning path adds the least noise at codes 7 and 8, where its current is
-smallest. At the codes chosen here the noise figure is 3.18 dB at tt,
-3.82 dB at ss_hot, 2.69 dB at ss_cold and 2.08 dB at ff_cold, so the end
-codes chosen at tt, ss_hot and ss_cold cost about 0.6 dB against the least over
-the codes.
+bench. The tuning path adds the least noise at codes 7 and 8, where its
+current is smallest. At the codes chosen here the noise figure is 3.18 dB at
+tt, 3.82 dB at ss_hot, 2.69 dB at ss_cold and 2.08 dB at ff_cold, so the end
+codes chosen at tt, ss_hot and ss_cold cost about 0.6 dB against the least
+over the codes.
 
 .. image:: plot_calibration.png
 
 The calibration transient at tt. The upper panel shows both held outputs,
 the middle panel their difference and the lower panel the applied code.
-rst_n rises at 200 ns and done at 865.5 ns (665.4 ns later), with
-code 14 applied. Note that the held level is still falling from the
-power-up transient during the first five codes, from about 432 mV to
-424.5 mV, while the gain differences between all 16 codes move it by only
-about 2.5 mV (11.3 mV for 0.5 dB at tt).
+rst_n rises at 200 ns and done at 865.5 ns, with code 14 applied. Note that
+the held level is still falling from the power-up transient during the first
+five codes, from about 432 mV to 424.5 mV, while the gain differences
+between all 16 codes move it by only about 2.5 mV (11.3 mV for 0.5 dB at
+tt).
 
 Layout
 ------
@@ -259,20 +256,23 @@ with end dummies. Both cores have a p+ guard ring tied to vss, and tune_gm has
 an n+ ring around its PMOS. The snapshots are made by ``make
 doc/lna_core_layout.png`` and ``make doc/tune_gm_layout.png``.
 
+When you draw the transformer, the cold end of the primary must face the
+gate end of the secondary, because the winding capacitance otherwise adds a
+fixed beta of about +0.035.
+
 Kit-rule margins
 ~~~~~~~~~~~~~~~~
 
 ``make rules`` runs ``layout/rules.py`` on both drawn GDS files and prints
 the margin of two of the kit's rules from the SG13G2 layout rules. The first
-is LU.b (section 7.2, latch-up), which asks that every part of an N+ Activ
-area outside NWell lies within 20 um of a contacted substrate tie (p+ Activ
-outside NWell). The second is the space beside a wide line: 0.22 um on
-Metal1 (M1.e, lines 0.3 um wide or more), 0.24 um on Metal2 to Metal5 (Mn.e,
-0.39 um or more) over a parallel run above 1 um, 0.6 um where width and run
-both pass 10 um (M1.f, Mn.f), and 5 um on TopMetal2 (TM2.bR, 5 um wide, run
-above 50 um). The script compares the edges of the wide parts with every
-edge of the same layer. The sign-off DRC remains the gate, and these margins
-judge nothing for sign-off.
+is LU.b (section 7.2, latch-up), which bounds the distance from any part of
+an N+ Activ area outside NWell to the nearest contacted substrate tie (p+
+Activ outside NWell). The second is the space beside a wide line. A line is
+wide when it is 0.3 um or wider on Metal1 (M1.e) or 0.39 um or wider on
+Metal2 to Metal5 (Mn.e) with a parallel run above 1 um, when width and run
+both pass 10 um (M1.f, Mn.f), and when it is 5 um wide with a run above
+50 um on TopMetal2 (TM2.bR). The sign-off DRC remains the gate, and these
+margins judge nothing for sign-off.
 
 The figures below come from ``make rules`` on the GDS files that ``make``
 draws from the layout scripts of this revision. A space is the least one
@@ -295,13 +295,14 @@ draws no line that wide on that layer.
    M5.f, at least 0.6 um, 2.000 um, 1.400 um, 1.600 um, 1.000 um
    TM2.bR, at least 5 um, no TopMetal2, , no TopMetal2,
 
-Every rule is met in both cells. The tightest margin is 5 nm on Metal3 in
+Every rule is met in both cells, and the tightest margin is on Metal3 in
 lna_core. Note that a region separation check of a layer against its own
 wide parts, the form in which the kit's rule deck writes these rules, finds
 nothing between two lines that are both wide when it is run through KLayout's
-Python module. It found none of the M4.e, M5.e and M5.f spaces of lna_core,
-and 1.15 um in place of 0.395 um on Metal3 of tune_gm, so the script compares
-edges instead. The kit's deck itself was not run on such a case.
+Python module. It found none of the M4.e, M5.e and M5.f spaces of lna_core
+and missed the least Metal3 space of tune_gm, so the script compares the
+edges of the wide parts with every edge of the layer instead. The kit's deck
+itself was not run on such a case.
 
 Open rows
 ---------
@@ -314,12 +315,12 @@ The rows below stand in ``signoff/pending``, so no release can be cut yet.
    "iip3, model_gain", locked rows, "the real-number model and its bench are not yet in the sign-off run, IIP3 must be the worst over every code within 0.5 dB of the peak gain"
    "logic_bench, logic_reset", locked rows, "the self-checking bench around the model and the Icarus reset test are not yet in the sign-off run, the logic testbench of make test checks reset for unknowns at eleven release phases meanwhile"
    "flow_violations, flow_setup, flow_hold", locked rows, the OpenROAD flow of the logic is not yet in the sign-off run
-   beta_phase, project row, "beta lags by 7.1 degrees at ss_hot and 5.6 degrees at ss_cold against 2 degrees, while tt and ff_cold are met"
-   dac_error, project row, "the charge of the vtune switches leaves vtune 50.5 % off its settled step at the sample instant at ss_cold, against 1 %"
+   beta_phase, project row, "beta lags too far at ss_hot and ss_cold (5.6 degrees at ss_cold), while tt and ff_cold are met"
+   dac_error, project row, the charge of the vtune switches leaves vtune far off its settled step at the sample instant at ss_cold and above the limit at tt
    "fault_circuit_model, fault_logic", planted faults, a circuit fault that moves a figure of the model and a logic fault come with the model and the logic bench
    tuning_range, plan budget, "beta runs from +0.15 at code 0 to -0.014 at code 15 at tt, against +-0.2 with its zero between codes 7 and 8, because a stronger common-source device would raise the noise figure at code 15 above 4.5 dB at ss_hot"
-   detector_step_budget, plan budget, "the held step for 0.5 dB is 8.0 mV at ss_hot against 25 mV, because the held level at ss_cold bounds the detector gain"
-   comparator_error, plan budget, "the comparator error sigma is 1.33 mV at tt (offset and memory, 30 samples) against 0.7 mV"
+   detector_step_budget, plan budget, "the held step for 0.5 dB at ss_hot is about a third of the planned 25 mV, because the held level at ss_cold bounds the detector gain"
+   comparator_error, plan budget, "the comparator error sigma at tt (offset and memory, the comparator_offset row) is about twice the planned 0.7 mV"
    detector_ripple, plan budget, "the ripple at the hold is 0.32 mV at tt, 0.59 mV at ss_hot and 0.97 mV at ss_cold against 0.2 mV"
    detector_settling, plan budget, the held output settles in 18.9 to 19.3 ns against 12 ns
    toggle_loss, plan budget, "the held difference loses about 3.6 % at each swap toggle, so two holds 12 mV apart keep about a third of it after 30 toggles against 0.5 mV lost in 600 ns"
