@@ -45,7 +45,6 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	python3 layout/extblock.py $@
 
 # Print the kit-rule margins of the drawn cores
-# signoff's DRC stays the gate; this prints LU.b and the wide-line spacing margins.
 RULES_PYTHON := $(or $(PYTHON_EXE),python3)
 
 rules: $(LAYOUTS)
