@@ -26,9 +26,9 @@ the roles of the two holds, so no held value is ever copied. After code 15
 the best code is applied and done is asserted.
 
 Because the input loop has a Q near 1, the gain at 2.44 GHz changes little
-over the codes. The search therefore stops on the first code
-that no later code beats by more than the comparator's error, and its main
-benefit is the match and the noise figure at the chosen code.
+over the codes. The search therefore keeps the first code that no later code
+beats by more than the comparator's error, and the match and noise figure at
+that code depend on where the flat top of the gain lies (see Curves).
 
 Pins
 ----
