@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core tune_gm tune_dac detector comparator bias
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlist layout test clean crossings
+.PHONY: all netlist layout rules plots test clean crossings
 
 all: netlist rtl
 
@@ -44,6 +44,12 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 	python3 layout/extblock.py $@
 
+# Print the kit-rule margins of the drawn cores
+RULES_PYTHON := $(or $(PYTHON_EXE),python3)
+
+rules: $(LAYOUTS)
+	$(RULES_PYTHON) layout/rules.py $(LAYOUTS)
+
 # Draw a layout snapshot for the documents
 doc/%_layout.png: build/gds/%.gds layout/snapshot.py
 	python3 layout/snapshot.py $< $@ --width 600 --height 900
@@ -73,8 +79,33 @@ build/crossings/%.log:
 	    $(CROSS_AT_$(word 3,$(parts))) --out build/crossings/$* > $@.part 2>&1; \
 	    status=$$?; mv $@.part $@; exit $$status
 
+# Draw the datasheet curves from one run of each bench at each corner
+# These runs are records outside CI; run them with make -j2 plots.
+PLOT_CORNERS := tt ss_hot ss_cold ff_cold
+PLOT_RUNS := $(foreach corner,$(PLOT_CORNERS),sparam.$(corner) noise.$(corner) calibrate.$(corner))
+PLOT_LOGS := $(patsubst %,build/plots/%.log,$(PLOT_RUNS))
+PLOTS := $(patsubst %,doc/plot_%.png,sparam nf gain calibration)
+
+plots: $(PLOTS)
+
+$(PLOTS) &: doc/plots.py $(PLOT_LOGS)
+	python3 doc/plots.py build/plots doc
+
+$(PLOT_LOGS): | all
+
+# A missed row (beta_phase at ss_hot, for one) ends signoff sim with status 1
+# although its data files are whole, so the status is logged and plots.py
+# refuses a run folder whose files are missing or garbled.
+build/plots/%.log:
+	@mkdir -p build/plots
+	$(eval parts := $(subst ., ,$*))
+	rm -rf build/plots/$*
+	/usr/bin/time -f "$* %U s user %S s system" signoff sim signoff/listune.toml $(word 1,$(parts)) \
+	    --corner $(word 2,$(parts)) --samples 0 --out build/plots/$* > $@.part 2>&1; \
+	    echo "signoff sim exit status $$?" >> $@.part; mv $@.part $@
+
 # Run the logic testbench and the measurement tests
-test: all rtl-test
+test: all rtl-test rules
 	python3 -m pytest tests -q
 
 clean:
