@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core tune_gm tune_dac detector comparator bias
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlist layout test clean crossings
+.PHONY: all netlist layout test clean crossings logic flow
 
 all: netlist rtl
 
@@ -72,6 +72,14 @@ build/crossings/%.log:
 	signoff sim crossings/listune.toml $(word 1,$(parts)) --corner $(word 2,$(parts)) --samples 0 \
 	    $(CROSS_AT_$(word 3,$(parts))) --out build/crossings/$* > $@.part 2>&1; \
 	    status=$$?; mv $@.part $@; exit $$status
+
+# Run the logic bench with the real-number model, and the reset test
+logic:
+	python3 benches/logic.py
+
+# Route the calibration logic through the stock OpenROAD flow
+flow:
+	bash flow/run.sh
 
 # Run the logic testbench and the measurement tests
 test: all rtl-test
