@@ -105,7 +105,7 @@ def main():
                 raise BenchError(f"missing {source}")
 
         # Compile both testbenches from this tree
-        run(["iverilog", "-g2012", "-s", "logic_tb", "-o", "logic_tb.vvp",
+        run(["iverilog", "-g2012", "-s", "logic_tb", "-o", "logic_tb.vvp", "-I", str(Path(model).parent),
              str(logic), model, str(ROOT / "benches" / "logic_tb.sv")], work)
         run(["iverilog", "-g2012", "-s", "logic_reset_tb", "-o", "logic_reset_tb.vvp",
              str(logic), str(ROOT / "benches" / "logic_reset_tb.sv")], work)
