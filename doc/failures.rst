@@ -250,6 +250,19 @@ Band centre at code 15
    Phase of beta) and the input loop centred on the extracted core. The
    band centre is now within 3.3 % at every corner and mismatch sample.
 
+Reset test blind to a missing reset value
+   The first version of the logic bench's reset test clocked cal_fsm for
+   three edges before it asserted rst_n. In a scratch copy whose reset branch
+   left out fast, those edges had already written a 0 into the flop, so the
+   test saw no unknown output. Fix: rst_n is asserted from power-up, before
+   the first rising edge. The same copy then gave 16 unknown outputs.
+
+Model corner not passed to the model
+   Icarus 13 stops with "Unable to bind variable" when a module parameter is
+   passed on to a parameter declared as string, and accepts only a literal
+   there. Fix: the logic bench's corner_model wrapper instantiates
+   listune_model with a literal CORNER for each of the four corners.
+
 Detector and comparator
 -----------------------
 
