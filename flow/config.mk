@@ -16,9 +16,9 @@ export PLACE_DENSITY    = 0.60
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# Repair after the clock tree in our own step, with the SDC read again
-# The stock step runs before the clock is marked as built, so it would repair
-# against an ideal clock.
+# Repair after the clock tree in a step of our own
+# The SDC is read again there with the tree marked as built, so that the clock
+# is propagated during the repair. SDC_FILE is no longer set at that point.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(LISTUNE_ROOT)/flow/post_cts.tcl
 export LISTUNE_SDC            = $(SDC_FILE)
