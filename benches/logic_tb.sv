@@ -46,8 +46,9 @@ module logic_lane #(
     // Comparator offset sigma, comparator_offset row at tt (30 samples)
     localparam real OFFSET_SIGMA_V = 1.33e-3;
 
-    // Latch memory: a prior decision 3 mV to either side moved the threshold by under 0.03 mV
-    localparam real HYSTERESIS_MAX_V = 0.03e-3;
+    // Latch memory: a prior decision 3 mV to either side moved the threshold
+    // by 0.25 mV at most in the offset bench (design review, finding 17)
+    localparam real HYSTERESIS_MAX_V = 0.25e-3;
 
     // Band centre within 3.3 % of 2.44 GHz over every corner and mismatch sample (CI run)
     localparam real DETUNE_SPAN = 0.033;
