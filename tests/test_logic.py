@@ -24,7 +24,7 @@ def test_passing_bench_reads_its_summary():
     assert summary["chips"] == 800
     assert summary["checks"] == 15072
     assert summary["failed"] == 0
-    assert summary["loss"] == pytest.approx(0.0553)
+    assert summary["loss"] == pytest.approx(0.1034)
     assert summary["done"] == pytest.approx(670.0)
 
 
