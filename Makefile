@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core tune_gm tune_dac detector comparator bias
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlist layout rules plots test clean crossings
+.PHONY: all netlist layout rules plots test clean crossings logic flow
 
 all: netlist rtl
 
@@ -103,6 +103,14 @@ build/plots/%.log:
 	/usr/bin/time -f "$* %U s user %S s system" signoff sim signoff/listune.toml $(word 1,$(parts)) \
 	    --corner $(word 2,$(parts)) --samples 0 --out build/plots/$* > $@.part 2>&1; \
 	    echo "signoff sim exit status $$?" >> $@.part; mv $@.part $@
+
+# Run the logic bench with the real-number model, and the reset test
+logic:
+	python3 benches/logic.py
+
+# Route the calibration logic through the stock OpenROAD flow
+flow:
+	bash flow/run.sh
 
 # Run the logic testbench and the measurement tests
 test: all rtl-test rules
