@@ -422,6 +422,21 @@ Search stuck at the low-supply corners
    switches of 4 um (NMOS) and 8 um (PMOS); the plain ss_hot run then chose
    code 15 with no loss.
 
+Held level still settling at reset release (open)
+   In the calibrate transient at tt (rst_n at 200 ns, 180 ns after the
+   supply ramp), both holds were still falling when the search began: the
+   held level went from 430.8 mV at release to 427.3 mV at about 340 ns at
+   code 0, so the first codes carry about 3.5 mV of start-up drift in the
+   direction of a stronger tone, against about 0.7 mV between neighbouring
+   codes. The LNA output was still rising by about 0.1 dB over the same
+   time. A run with rst_n at 400 ns (``signoff sim signoff/listune.toml
+   calibrate --corner tt --samples 0 --at reset_release_ns=400``) held code 0
+   steady at 427.2 to 427.5 mV and chose the same code 14, with 13.12 dB
+   after calibration and a band centre of 1.64 %, equal to the CI run. The
+   drift therefore changes no result at tt, but it is not yet bounded at the
+   other corners or under mismatch, so the datasheet asks for a later
+   release. The CI bench keeps 200 ns to stay within the processor budget.
+
 Benches
 -------
 
