@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core tune_gm tune_dac detector comparator bias
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlist layout test clean crossings
+.PHONY: all netlist layout test clean crossings linearity
 
 all: netlist rtl
 
@@ -72,6 +72,16 @@ build/crossings/%.log:
 	signoff sim crossings/listune.toml $(word 1,$(parts)) --corner $(word 2,$(parts)) --samples 0 \
 	    $(CROSS_AT_$(word 3,$(parts))) --out build/crossings/$* > $@.part 2>&1; \
 	    status=$$?; mv $@.part $@; exit $$status
+
+# Record two-tone linearity over every code against the model, outside CI
+# The record runs three decks at once; doc/linearity.rst keeps its results.
+LINEARITY_CORNER ?= tt
+
+linearity: all
+	@mkdir -p build/linearity
+	signoff sim signoff/listune.toml linearity --corner $(LINEARITY_CORNER) --samples 0 \
+	    --out build/linearity/$(LINEARITY_CORNER) > build/linearity/$(LINEARITY_CORNER).log 2>&1; \
+	    status=$$?; cat build/linearity/$(LINEARITY_CORNER).log; exit $$status
 
 # Run the logic testbench and the measurement tests
 test: all rtl-test

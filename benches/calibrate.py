@@ -4,14 +4,15 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import decks  # noqa: E402
 import rfmeas  # noqa: E402
 from rfmeas import MeasurementError  # noqa: E402
 
@@ -219,22 +220,6 @@ def gate_cap_delta():
     return value.strip()
 
 
-def write_deck(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
-
-
-def run_deck(folder, name, text):
-    path = write_deck(folder, name, text)
-    log(f"running {path}")
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited {result.returncode}, see {name}.log")
-
-
 def set_code(code, vdd):
     return SET_CODE.format(**{f"bit{bit}": vdd * ((code >> bit) & 1) for bit in range(4)})
 
@@ -254,8 +239,8 @@ def main():
         log(f"reset released at {release * 1e9:.0f} ns")
     logic = LOGIC.format(vdd=vdd, half=0.5 * vdd, root=ROOT, release=release,
                          release_end=release + 100e-12)
-    run_deck(folder, "calibrate", DECK.format(
-        logic=logic, analysis=TRANSIENT.format(step=STEP_S, stop=release + SEARCH_SPAN_S), **common))
+    decks.run_deck(folder, "calibrate", DECK.format(
+        logic=logic, analysis=TRANSIENT.format(step=STEP_S, stop=release + SEARCH_SPAN_S), **common), "calibrate")
 
     # Read the search result
     record = rfmeas.read_wrdata(os.path.join(folder, "tran.txt"))
@@ -274,7 +259,8 @@ def main():
     sweep = [SWEEP.format(set_code=set_code(code, vdd), freq=F_RF_HZ, code=code) for code in CODES]
     sweep.append(FINE.format(set_code=set_code(chosen, vdd), points=FINE_POINTS,
                              start=FINE_START_HZ, stop=FINE_STOP_HZ))
-    run_deck(folder, "sweep", DECK.format(logic=HELD_LOGIC.format(root=ROOT), analysis="\n".join(sweep), **common))
+    decks.run_deck(folder, "sweep", DECK.format(logic=HELD_LOGIC.format(root=ROOT), analysis="\n".join(sweep), **common),
+                   "calibrate")
 
     # Compare with the AC sweep
     s21 = []

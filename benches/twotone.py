@@ -3,14 +3,15 @@
 
 import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import decks  # noqa: E402
 import rfmeas  # noqa: E402
 
 TONES_HZ = (2.40e9, 2.48e9)
@@ -79,10 +80,6 @@ wrdata {name}.txt v(rfout) vds_cascode
 destroy all"""
 
 
-def log(message):
-    print(f"twotone: {message}", file=sys.stderr, flush=True)
-
-
 def emf_peak(level_dbm):
     """Peak source voltage that makes level_dbm available from 50 ohm"""
     power_w = 1e-3 * 10 ** (level_dbm / 10)
@@ -125,23 +122,10 @@ def compression_point(levels_dbm, gains_db, drop_db=1.0):
     return levels[index - 1] + fraction * (levels[index] - levels[index - 1])
 
 
-def write_deck(folder, code, runs, vdd):
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+def deck_text(code, runs, vdd):
+    return DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        root=ROOT, vdd=vdd, freq_a=TONES_HZ[0], freq_b=TONES_HZ[1], code=code,
                        runs="\n".join(runs))
-    path = os.path.join(folder, f"twotone_{code}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    return path
-
-
-def run_deck(folder, path):
-    log(f"running {path}")
-    log_path = path[:-3] + ".log"
-    with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise rfmeas.MeasurementError(f"ngspice exited {result.returncode}, see {log_path}")
 
 
 def read_vdss(folder, code):
@@ -209,7 +193,7 @@ def main(argv=None):
         if code == COMPRESSION_CODE and not args.no_compression:
             runs += [RUN.format(emf_a=emf_peak(level), emf_b=0, freq_a=CENTRE_HZ, step=STEP_S, stop=STOP_S,
                                 name=f"p1_{level:+.0f}") for level in COMPRESSION_DBM]
-        run_deck(folder, write_deck(folder, code, runs, vdd))
+        decks.run_deck(folder, f"twotone_{code}", deck_text(code, runs, vdd), "twotone")
 
     # Report each code, then the worst
     worst_intercept = None

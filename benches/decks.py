@@ -1,0 +1,29 @@
+"""ngspice deck runner"""
+
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+from rfmeas import MeasurementError  # noqa: E402
+
+
+def write_deck(folder, name, text):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def run_deck(folder, name, text, bench):
+    """Write a deck into folder, run it in batch and refuse any failed run"""
+    path = write_deck(folder, name, text)
+    print(f"{bench}: running {path}", file=sys.stderr, flush=True)
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited {result.returncode}, see {log_path}")
+    return log_path

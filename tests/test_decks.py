@@ -1,0 +1,43 @@
+"""Deck runner tests"""
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import decks  # noqa: E402
+from rfmeas import MeasurementError  # noqa: E402
+
+
+@pytest.fixture(autouse=True)
+def needs_ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so this test cannot run")
+
+DIVIDER = """divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+.control
+op
+print v(b) > divider.txt
+.endc
+.end
+"""
+
+
+def test_deck_runs_and_keeps_its_log(tmp_path):
+    log_path = decks.run_deck(str(tmp_path), "divider", DIVIDER, "test")
+    assert (tmp_path / "divider.sp").read_text() == DIVIDER
+    assert Path(log_path).exists()
+    assert float((tmp_path / "divider.txt").read_text().split("=")[1]) == pytest.approx(0.5)
+
+
+def test_failed_deck_raises(tmp_path):
+    broken = DIVIDER.replace("r2 b 0 1k", "r2 b 0 1k\nq9 x y z nomodel")
+    with pytest.raises(MeasurementError):
+        decks.run_deck(str(tmp_path), "broken", broken, "test")
