@@ -21,14 +21,14 @@ TONES_HZ = (2.40e9, 2.48e9)
 LEVELS_DBM = (-30.0, -25.0)
 TONE_CODES = (0, 7, 15)
 FIT_CODES = (0, 7, 8, 15)
-OP_CODE = 7
+ALTERED_LS = "1.5n"     # degeneration coil of the second gate run
 CODES = range(16)
 STEP_S = 5e-12
 STOP_S = 25e-9
 WINDOW_S = (12.5e-9, 25e-9)   # one period of the 80 MHz spacing
 MODEL_DIR = os.path.join(ROOT, "model")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-PARAMETERS = ("gm", "gm_delay", "c_gs", "g_shunt", "c_shunt", "alpha", "c_drain",
+PARAMETERS = ("gm", "gm_delay", "g_gs", "c_gs", "g_shunt", "c_shunt", "alpha", "c_drain",
               "beta_0", "beta_7", "beta_8", "beta_15", "v_ip3_gate")
 PARAMETER_LINE = re.compile(r"^parameter\s+(\w+)\s+(\S+)\s*$")
 
@@ -72,20 +72,6 @@ set wr_vecnames
 .end
 """
 
-OP_RUN = """* M1 at its bias point, summed over its fingers
-alterparam code = {code}
-reset
-op
-let m1_fingers = {count}
-let m1_cgs = 0
-let m1_gm = 0
-{sums}
-print m1_fingers m1_cgs m1_gm > op_m1.txt
-destroy all"""
-
-OP_SUM = """let m1_cgs = m1_cgs + @n.xdut.xcore.{name}.nsg13_lv_nmos[cgs]
-let m1_gm = m1_gm + @n.xdut.xcore.{name}.nsg13_lv_nmos[gm]"""
-
 AC_RUN = """* Small signal at code {code}
 alterparam code = {code}
 reset
@@ -94,6 +80,17 @@ let i_secondary = i(l.xdut.xfmr.l2)
 let i_primary = i(l.xdut.xfmr.l1)
 let i_degeneration = i(l.xdut.xdegen.l1)
 wrdata ac_{code}.txt {probes}
+destroy all"""
+
+ALTERED_RUN = """* Small signal at code {code} with the degeneration coil at {inductance}
+alterparam code = {code}
+reset
+alter l.xdut.xdegen.l1 = {inductance}
+ac lin 1 {freq} {freq}
+let i_secondary = i(l.xdut.xfmr.l2)
+let i_primary = i(l.xdut.xfmr.l1)
+let i_degeneration = i(l.xdut.xdegen.l1)
+wrdata altered_{code}.txt {probes}
 destroy all"""
 
 TONE_RUN = """* Two tones at code {code}, {level:+.0f} dBm each
@@ -116,72 +113,14 @@ def tone_name(code, level):
 
 # Decks
 
-def m1_fingers(netlist_path):
-    """Names of the devices in lna_core whose gate is sense and whose channel ends on src"""
-    try:
-        with open(netlist_path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasurementError(f"{netlist_path}: {error.strerror}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    names = []
-    inside = False
-    for line in lines:
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == "lna_core"
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x") and len(fields) >= 6 and fields[5].lower() == "sg13_lv_nmos":
-            drain, gate, source = (field.lower() for field in fields[1:4])
-            if gate == "sense" and "src" in (drain, source):
-                names.append(keyword)
-    if not names:
-        raise MeasurementError(f"{netlist_path}: no M1 finger (gate sense, channel on src) in lna_core")
-    return names
-
-
-def write_runs(netlist_path):
-    fingers = m1_fingers(netlist_path)
-    runs = [OP_RUN.format(code=OP_CODE, count=len(fingers),
-                          sums="\n".join(OP_SUM.format(name=name) for name in fingers))]
-    runs += [AC_RUN.format(code=code, freq=F_RF_HZ, probes=" ".join(modelfit.PROBES)) for code in CODES]
+def write_runs():
+    probes = " ".join(modelfit.PROBES)
+    runs = [AC_RUN.format(code=code, freq=F_RF_HZ, probes=probes) for code in CODES]
+    runs += [ALTERED_RUN.format(code=code, freq=F_RF_HZ, probes=probes, inductance=ALTERED_LS) for code in FIT_CODES]
     runs += [TONE_RUN.format(code=code, level=level, emf=modelfit.emf_peak(level), step=STEP_S, stop=STOP_S,
                              name=tone_name(code, level))
              for code in TONE_CODES for level in LEVELS_DBM]
-    return runs, len(fingers)
-
-
-def read_op(folder, fingers):
-    """Summed gate-source capacitance and gm of M1 from the operating point"""
-    path = os.path.join(folder, "op_m1.txt")
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror}") from None
-    values = {}
-    for line in lines:
-        if "=" in line:
-            name, _, value = line.partition("=")
-            try:
-                values[name.strip()] = float(value)
-            except ValueError:
-                raise MeasurementError(f"{path}: '{line.strip()}' is not a number") from None
-    for name in ("m1_fingers", "m1_cgs", "m1_gm"):
-        if name not in values or not math.isfinite(values[name]):
-            raise MeasurementError(f"{path}: no {name}")
-    if int(values["m1_fingers"]) != fingers or values["m1_cgs"] <= 0 or values["m1_gm"] <= 0:
-        raise MeasurementError(f"{path}: {values} does not describe {fingers} conducting fingers")
-    return values["m1_cgs"], values["m1_gm"]
+    return runs
 
 
 # Model
@@ -219,7 +158,7 @@ def fitted_run(folder, parameters):
 
 def corner_block(corner, parameters):
     """The committed set of this corner, as it is typed into the model"""
-    order = (("gm", "gm_delay", "c_gs", "g_shunt", "c_shunt"), ("alpha", "c_drain"),
+    order = (("gm", "gm_delay", "g_gs", "c_gs"), ("g_shunt", "c_shunt", "alpha", "c_drain"),
              ("beta_0", "beta_7", "beta_8", "beta_15"), ("v_ip3_gate",))
     lines = [f'end else if (corner == "{corner}") begin']
     for group in order:
@@ -233,22 +172,27 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     passives = modelfit.read_passives(os.path.join(MODEL_DIR, "listune_passives.svh"))
 
-    # Run the operating point, every code in AC and the two-tone transients in one deck
-    runs, fingers = write_runs(os.environ["SIGNOFF_NETLIST"])
+    # Run every code in AC, the fit codes again with another Ls, and the two tones in one deck
+    # The second Ls changes the ratio of v_gs to the gate voltage, which splits the gate
+    # current between the gate-source admittance and the shunt to ground.
+    runs = write_runs()
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        root=ROOT, vdd=vdd, freq_a=TONES_HZ[0], freq_b=TONES_HZ[1], runs="\n\n".join(runs))
     decks.run_deck(folder, "model", deck, "model")
 
     # Split the circuit into its blocks at every code
-    c_gs, gm_op = read_op(folder, fingers)
     per_code = {}
     for code in CODES:
         record = rfmeas.read_wrdata(os.path.join(folder, f"ac_{code}.txt"))
-        per_code[code] = modelfit.small_signal(record, c_gs, passives["C_WINDING"])
+        per_code[code] = modelfit.small_signal(record, passives["C_WINDING"])
+    altered = {}
+    for code in FIT_CODES:
+        record = rfmeas.read_wrdata(os.path.join(folder, f"altered_{code}.txt"))
+        altered[code] = modelfit.small_signal(record, passives["C_WINDING"])
     circuit_db = {code: 20 * math.log10(abs(per_code[code]["s21"])) for code in CODES}
 
     # Fit the small-signal parameters on the fit codes
-    parameters = modelfit.fit_parameters(per_code, FIT_CODES, c_gs, passives)
+    parameters = modelfit.fit_parameters(per_code, altered, FIT_CODES, passives)
     log(f"fitted on codes {', '.join(str(code) for code in FIT_CODES)}")
 
     # Read the two tones, refer each intercept to the gate
@@ -261,7 +205,7 @@ def main():
             levels.append(modelfit.tone_levels(record.scale, record.real("v(rfout)"), TONES_HZ, WINDOW_S))
         intercepts[code] = modelfit.intercept_dbm(LEVELS_DBM[0], levels[0])
         slopes[code] = modelfit.im3_slopes(LEVELS_DBM, levels)
-    gate_ip3 = {code: modelfit.gate_intercept(intercepts[code], per_code[code]["gate_gain"]) for code in TONE_CODES}
+    gate_ip3 = {code: modelfit.gate_intercept(intercepts[code], per_code[code]["v_gs"]) for code in TONE_CODES}
     parameters["v_ip3_gate"] = min(gate_ip3.values())
 
     # Run the model with the fit and compare it with the transistors
@@ -290,9 +234,9 @@ def main():
                     (f"gate_ip3_code_{code}_mv", 1e3 * gate_ip3[code])]
     figures += [
         ("fit_gm_ms", 1e3 * parameters["gm"]),
-        ("op_gm_ms", 1e3 * gm_op),
         ("fit_gm_delay_ps", 1e12 * parameters["gm_delay"]),
-        ("op_cgs_ff", 1e15 * c_gs),
+        ("fit_c_gs_ff", 1e15 * parameters["c_gs"]),
+        ("fit_g_gs_ms", 1e3 * parameters["g_gs"]),
         ("fit_c_shunt_ff", 1e15 * parameters["c_shunt"]),
         ("fit_g_shunt_ms", 1e3 * parameters["g_shunt"]),
         ("fit_alpha", parameters["alpha"]),

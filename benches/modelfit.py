@@ -53,33 +53,44 @@ def coil_impedance(inductance, quality):
 
 # Small-signal fit
 
-def small_signal(record, c_gs, c_winding):
-    """Block quantities of one code from the AC probes of the whole circuit"""
+def small_signal(record, c_winding):
+    """Node voltages and branch currents of one AC run, each for a unit source EMF"""
     values = {}
     for name in PROBES:
         value = rfmeas.value_at_rf(record, name)
         if not np.isfinite(value):
             raise MeasurementError(f"{record.path}: {name} is not finite")
         values[name] = value
-    v_gate = values["v(xdut.sense)"]
-    v_gs = v_gate - values["v(xdut.src)"]
+    emf = values["v(emf)"]
+    if abs(emf) == 0:
+        raise MeasurementError(f"{record.path}: no source EMF")
+    v_gate = values["v(xdut.sense)"] / emf
+    v_gs = v_gate - values["v(xdut.src)"] / emf
     if abs(v_gs) == 0 or abs(v_gate) == 0 or abs(values["i_secondary"]) == 0:
         raise MeasurementError(f"{record.path}: no signal at the M1 gate")
-
-    # Split the gate current between the gate-source capacitance and the shunt
-    source_admittance = values["i_degeneration"] / v_gs
-    block_current = values["i_secondary"] - 1j * OMEGA * c_winding * values["v(xdut.gate_in)"]
-    shunt = (block_current - 1j * OMEGA * c_gs * v_gs) / v_gate
-    drain_gm = source_admittance - 1j * OMEGA * c_gs
     return {
-        "drain_gm": drain_gm,
-        "shunt": shunt,
-        "transimpedance": values["v(rfout)"] / (drain_gm * v_gs),
+        "v_gate": v_gate,
+        "v_gs": v_gs,
+        "block_current": (values["i_secondary"] - 1j * OMEGA * c_winding * values["v(xdut.gate_in)"]) / emf,
+        "source_admittance": values["i_degeneration"] / (v_gs * emf),
+        "rfout": values["v(rfout)"] / emf,
         "beta": values["i_primary"] / values["i_secondary"],
-        "gate_gain": v_gs / values["v(emf)"],
-        "s21": 2 * values["v(rfout)"] / values["v(emf)"],
-        "s11": (2 * values["v(rfin)"] - values["v(emf)"]) / values["v(emf)"],
+        "s21": 2 * values["v(rfout)"] / emf,
+        "s11": (2 * values["v(rfin)"] - emf) / emf,
     }
+
+
+def gate_split(runs):
+    """Gate shunt and gate-source admittance from runs whose v_gs differs from v_gate in different ratios"""
+    matrix = np.array([[run["v_gate"], run["v_gs"]] for run in runs])
+    current = np.array([run["block_current"] for run in runs])
+    if len(runs) < 2:
+        raise MeasurementError("the gate split needs two runs or more")
+    ratios = matrix[:, 1] / matrix[:, 0]
+    if np.ptp(np.abs(ratios)) < 0.02 and np.ptp(np.angle(ratios)) < 0.02:
+        raise MeasurementError("the runs share one v_gs over v_gate ratio, so the gate current cannot be split")
+    (shunt, gate_source), *_ = np.linalg.lstsq(matrix, current, rcond=None)
+    return shunt, gate_source
 
 
 def drain_fit(transimpedance, passives):
@@ -97,20 +108,20 @@ def drain_fit(transimpedance, passives):
     return alpha, c_drain
 
 
-def fit_parameters(per_code, fit_codes, c_gs, passives):
+def fit_parameters(per_code, altered, fit_codes, passives):
     """Corner parameters from the fit codes: 0 and 7 end the positive side, 8 and 15 the negative"""
-    missing = [code for code in fit_codes if code not in per_code]
+    missing = [code for code in fit_codes if code not in per_code or code not in altered]
     if missing:
         raise MeasurementError(f"no small-signal run at fit codes {missing}")
-    drain_gm = np.mean([per_code[code]["drain_gm"] for code in fit_codes])
-    shunt = np.mean([per_code[code]["shunt"] for code in fit_codes])
-    transimpedance = np.mean([per_code[code]["transimpedance"] for code in fit_codes])
+    shunt, gate_source = gate_split([per_code[code] for code in fit_codes] + [altered[code] for code in fit_codes])
+    drain_gm = np.mean([per_code[code]["source_admittance"] for code in fit_codes]) - gate_source
+    transimpedance = np.mean([per_code[code]["rfout"] / (drain_gm * per_code[code]["v_gs"]) for code in fit_codes])
     alpha, c_drain = drain_fit(transimpedance, passives)
-    delay = -np.angle(drain_gm) / OMEGA
     parameters = {
         "gm": abs(drain_gm),
-        "gm_delay": delay,
-        "c_gs": c_gs,
+        "gm_delay": -np.angle(drain_gm) / OMEGA,
+        "g_gs": gate_source.real,
+        "c_gs": gate_source.imag / OMEGA,
         "g_shunt": shunt.real,
         "c_shunt": shunt.imag / OMEGA,
         "alpha": alpha,

@@ -544,3 +544,30 @@ Tuning path capacitance after layout
    2 degrees of the row (open). Drawing the pair as four separate two-finger
    devices gave 4.3 degrees with the sources on the outer strips and 4.1
    degrees with them on the inner strips.
+
+Real-number model
+-----------------
+
+Gate current split by assumption
+   The model needs to know how much of the gate current returns through Ls
+   (the gate-source admittance) and how much goes to ground (the sense path
+   of tune_gm, the bias resistor and the wiring), and one AC run cannot tell
+   them apart. Taking the gate-source capacitance from the quadrature part of
+   the source current over v_gs gave -52 fF at tt, because the drain current
+   lags v_gs. Taking it from the operating point, cgs summed over the 44
+   extracted M1 fingers, gave 73 fF. The model then met the transistors
+   within 0.09 dB at every corner, but with Ls typed as 0.06 nH it followed
+   the faulty circuit to within 0.80 dB, because the shunt took up the
+   change (4.7 to 2.0 mS, 880 to 995 fF). Fix: the bench runs the fit codes
+   a second time with Ls altered to 1.5 nH and solves both runs together.
+   At tt this gives 652 fF and 0.65 mS between gate and source, the model
+   still meets the transistors within 0.055 dB, and the same fault moves
+   gain_error_db to 1.78 dB (bench model, tt, cores extracted).
+
+String parameters in Icarus
+   Icarus 13 stopped with "Unable to bind variable" when the corner reached
+   the model through a parameter of the sweep module, and aborted on an
+   assertion when the model compared CORNER with a literal of another length
+   at elaboration (a corner named nokit). Fix: the sweep takes the corner as
+   a macro that expands to a literal, and the model copies CORNER into a
+   string variable and compares it at run time.

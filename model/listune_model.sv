@@ -18,7 +18,8 @@ localparam real OMEGA = 2.0 * PI * 2.44e9;
 // Corner parameters
 real gm;          // M1 drain transconductance, S
 real gm_delay;    // its delay, s
-real c_gs;        // M1 gate-source capacitance, F
+real g_gs;        // M1 gate-source admittance, S and F
+real c_gs;
 real g_shunt;     // gate node to ground: tune_gm sense path, bias, wiring
 real c_shunt;
 real alpha;       // cascode current transfer
@@ -55,23 +56,23 @@ initial begin
     string corner;
     corner = CORNER;
     if (corner == "tt") begin
-        gm = 0.05311; gm_delay = 2.355e-12; c_gs = 7.321e-14; g_shunt = 0.004686; c_shunt = 8.804e-13;
-        alpha = 0.9817; c_drain = 8.063e-13;
+        gm = 0.05353; gm_delay = 1.325e-11; g_gs = 0.000649; c_gs = 6.523e-13;
+        g_shunt = 0.0009805; c_shunt = 4.437e-13; alpha = 0.9799; c_drain = 7.036e-13;
         beta_0 = 0.1527; beta_7 = 0.06282; beta_8 = 0.04558; beta_15 = -0.002462;
         v_ip3_gate = 0.5837;
     end else if (corner == "ss_hot") begin
-        gm = 0.04532; gm_delay = 1.053e-12; c_gs = 6.655e-14; g_shunt = 0.004713; c_shunt = 8.908e-13;
-        alpha = 0.995; c_drain = 9.329e-13;
+        gm = 0.04539; gm_delay = 1.335e-11; g_gs = 0.0008728; c_gs = 6.204e-13;
+        g_shunt = 0.001163; c_shunt = 4.507e-13; alpha = 0.9646; c_drain = 8.142e-13;
         beta_0 = 0.1477; beta_7 = 0.06882; beta_8 = 0.0503; beta_15 = -0.001331;
         v_ip3_gate = 0.7191;
     end else if (corner == "ss_cold") begin
-        gm = 0.05322; gm_delay = 2.126e-12; c_gs = 8.868e-14; g_shunt = 0.004863; c_shunt = 8.813e-13;
-        alpha = 0.9887; c_drain = 9.008e-13;
+        gm = 0.05341; gm_delay = 1.27e-11; g_gs = 0.0007885; c_gs = 6.493e-13;
+        g_shunt = 0.001125; c_shunt = 4.618e-13; alpha = 0.9664; c_drain = 7.999e-13;
         beta_0 = 0.1548; beta_7 = 0.06553; beta_8 = 0.04505; beta_15 = -0.01204;
         v_ip3_gate = 0.522;
     end else if (corner == "ff_cold") begin
-        gm = 0.06104; gm_delay = 3.367e-12; c_gs = 8.561e-14; g_shunt = 0.004664; c_shunt = 8.615e-13;
-        alpha = 0.9873; c_drain = 6.72e-13;
+        gm = 0.0618; gm_delay = 1.311e-11; g_gs = 0.0004029; c_gs = 6.848e-13;
+        g_shunt = 0.0008599; c_shunt = 4.323e-13; alpha = 1.012; c_drain = 5.745e-13;
         beta_0 = 0.1504; beta_7 = 0.05987; beta_8 = 0.04327; beta_15 = -0.0004232;
         v_ip3_gate = 0.4835;
     end else begin
@@ -80,6 +81,7 @@ initial begin
 
     void'($value$plusargs("listune_gm=%f", gm));
     void'($value$plusargs("listune_gm_delay=%f", gm_delay));
+    void'($value$plusargs("listune_g_gs=%f", g_gs));
     void'($value$plusargs("listune_c_gs=%f", c_gs));
     void'($value$plusargs("listune_g_shunt=%f", g_shunt));
     void'($value$plusargs("listune_c_shunt=%f", c_shunt));
@@ -121,13 +123,13 @@ always @(code or detune or ready) begin
         zls_i = OMEGA * L_DEGENERATION;
         gm_r = gm * $cos(OMEGA * gm_delay);
         gm_i = -gm * $sin(OMEGA * gm_delay);
-        ym_r = gm_r;
+        ym_r = gm_r + g_gs;
         ym_i = gm_i + OMEGA * c_gate;
         c_mul(ym_r, ym_i, zls_r, zls_i, d_r, d_i);
         d_r = d_r + 1.0;
 
         // Admittance of the gate node
-        c_div(0.0, OMEGA * c_gate, d_r, d_i, y_r, y_i);
+        c_div(g_gs, OMEGA * c_gate, d_r, d_i, y_r, y_i);
         y_r = y_r + g_shunt;
         y_i = y_i + OMEGA * c_sense;
         c_div(1.0, 0.0, y_r, y_i, zs_r, zs_i);

@@ -22,6 +22,7 @@ initial begin
     #1;
     $display("parameter gm %.9g", model.gm);
     $display("parameter gm_delay %.9g", model.gm_delay);
+    $display("parameter g_gs %.9g", model.g_gs);
     $display("parameter c_gs %.9g", model.c_gs);
     $display("parameter g_shunt %.9g", model.g_shunt);
     $display("parameter c_shunt %.9g", model.c_shunt);

@@ -17,7 +17,7 @@ import model  # noqa: E402
 import modelfit  # noqa: E402
 
 PARAMETERS = {
-    "gm": 0.05, "gm_delay": 4e-12, "c_gs": 80e-15, "g_shunt": 4e-3, "c_shunt": 850e-15, "alpha": 0.95,
+    "gm": 0.05, "gm_delay": 4e-12, "g_gs": 2e-3, "c_gs": 300e-15, "g_shunt": 4e-3, "c_shunt": 850e-15, "alpha": 0.95,
     "c_drain": 780e-15, "beta_0": 0.2, "beta_7": 0.02, "beta_8": -0.01, "beta_15": -0.18, "v_ip3_gate": 0.25,
 }
 
@@ -65,9 +65,9 @@ def nodal(code, parameters, passives, detune=0.0):
     a[2, [rfin, p, i2]] = [1 / r + 1j * w * (cpad + cw), -1j * w * cw, 1]
     b[2] = 1 / r
     a[3, [gi, g, i2]] = [1j * w * (cw + c_block), -1j * w * c_block, -1]
-    a[4, [g, gi, s]] = [1j * w * (c_block + c_gs + c_shunt) + parameters["g_shunt"], -1j * w * c_block,
-                        -1j * w * c_gs]
-    a[5, [g, s]] = [-(1j * w * c_gs + gm), 1j * w * c_gs + gm + 1 / zls]
+    y_gs = parameters["g_gs"] + 1j * w * c_gs
+    a[4, [g, gi, s]] = [1j * w * (c_block + c_shunt) + y_gs + parameters["g_shunt"], -1j * w * c_block, -y_gs]
+    a[5, [g, s]] = [-(y_gs + gm), y_gs + gm + 1 / zls]
     a[6, [g, s, d, o]] = [parameters["alpha"] * gm, -parameters["alpha"] * gm,
                           1 / zload + 1j * w * (parameters["c_drain"] + ctap), -1j * w * ctap]
     a[7, [d, o]] = [-1j * w * ctap, 1j * w * ctap + 1 / r]

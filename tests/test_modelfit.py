@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
-import model  # noqa: E402
 import modelfit  # noqa: E402
 import rfmeas  # noqa: E402
 from rfmeas import MeasurementError  # noqa: E402
@@ -125,7 +124,29 @@ def test_drain_fit_recovers_alpha_and_capacitance():
 def test_fit_refuses_a_missing_code():
     passives = modelfit.read_passives(ROOT / "model" / "listune_passives.svh")
     with pytest.raises(MeasurementError):
-        modelfit.fit_parameters({0: {}, 7: {}}, (0, 7, 8, 15), 70e-15, passives)
+        modelfit.fit_parameters({0: {}, 7: {}, 8: {}, 15: {}}, {0: {}, 7: {}}, (0, 7, 8, 15), passives)
+
+
+# Gate current split
+def gate_run(v_gate, v_gs, shunt, gate_source):
+    return {"v_gate": v_gate, "v_gs": v_gs, "block_current": shunt * v_gate + gate_source * v_gs}
+
+
+def test_gate_split_recovers_both_admittances():
+    shunt, gate_source = 4e-3 + 14e-3j, 1e-3 + 6e-3j
+    runs = [gate_run(1.0 - 0.2j, 0.8 - 0.4j, shunt, gate_source), gate_run(0.9, 0.5 - 0.5j, shunt, gate_source)]
+    for order in (runs, runs[::-1]):
+        found = modelfit.gate_split(order)
+        assert found[0] == pytest.approx(shunt, rel=1e-9)
+        assert found[1] == pytest.approx(gate_source, rel=1e-9)
+
+
+def test_gate_split_refuses_one_ratio():
+    run = gate_run(1.0, 0.8 - 0.4j, 4e-3, 1e-3j)
+    with pytest.raises(MeasurementError):
+        modelfit.gate_split([run, dict(run)])
+    with pytest.raises(MeasurementError):
+        modelfit.gate_split([run])
 
 
 # Inputs that must fail
@@ -140,9 +161,9 @@ def test_passives_refuse_a_missing_value(tmp_path):
 
 def test_small_signal_refuses_a_garbled_run():
     with pytest.raises(MeasurementError):
-        modelfit.small_signal(rfmeas.read_wrdata(CASES / "ac_garbled.txt"), 70e-15, 25e-15)
+        modelfit.small_signal(rfmeas.read_wrdata(CASES / "ac_garbled.txt"), 25e-15)
     with pytest.raises(MeasurementError):
-        modelfit.small_signal(rfmeas.read_wrdata(CASES / "ac_no_gate.txt"), 70e-15, 25e-15)
+        modelfit.small_signal(rfmeas.read_wrdata(CASES / "ac_no_gate.txt"), 25e-15)
 
 
 def test_tone_run_too_short_fails():
@@ -156,11 +177,11 @@ def test_tone_run_too_short_fails():
 def test_sweep_read_and_refused():
     text = (CASES / "sweep.txt").read_text()
     rows = modelfit.read_sweep(text)
-    assert rows[15] == (13.182834, -11.456757, 2.604486)
+    assert rows[15] == (13.182726, -11.455317, 2.604745)
     with pytest.raises(MeasurementError):
         modelfit.read_sweep(text.replace("code 9 gain_db", "code 9 gain"))
     with pytest.raises(MeasurementError):
-        modelfit.read_sweep(text.replace("13.177642", "nan"))
+        modelfit.read_sweep(text.replace("13.177532", "nan"))
     with pytest.raises(MeasurementError):
         modelfit.read_sweep(text + "code 3 gain_db 1 s11_db 1 iip3_dbm 1\n")
 
@@ -174,12 +195,3 @@ def test_gain_error_and_iip3_near_peak_in_both_orders():
     assert modelfit.iip3_near_peak(model_db, {0: 2.0, 1: 1.0, 2: -20.0}) == pytest.approx(1.0)
     with pytest.raises(MeasurementError):
         modelfit.gain_error_db({0: 1.0}, {1: 1.0})
-
-
-# M1 fingers in the netlist
-def test_fingers_found_and_missing():
-    assert model.m1_fingers(CASES / "lna_core_fingers.spice") == ["x3", "x4", "xm1"]
-    with pytest.raises(MeasurementError):
-        model.m1_fingers(CASES / "ac_garbled.txt")
-    with pytest.raises(MeasurementError):
-        model.m1_fingers(CASES / "absent.spice")

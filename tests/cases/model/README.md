@@ -7,6 +7,5 @@ These inputs test the readers of the model bench (`benches/model.py` and `benche
 | ac_garbled.txt | the header of an AC record of the model bench with a short row that holds a word | refused |
 | ac_no_gate.txt | an AC record of the model bench at code 0 (tt, cores extracted) with v(xdut.src) set equal to v(xdut.sense) | refused, no gate-source signal |
 | sweep.txt | the printout of the model sweep (`model/listune_model_sweep.sv`) with the tt set | 16 codes read |
-| lna_core_fingers.spice | an lna_core subcircuit with two extracted M1 fingers, one schematic M1, the cascode, the bias diode and a tune_gm device on sense | x3, x4 and xm1 |
 
 The two AC records were cut from a run of the model bench and then edited as the table says, so they are hand-edited.
