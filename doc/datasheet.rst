@@ -62,13 +62,19 @@ Operating conditions
    Temperature, -40 to 105 C, 27 C typical
    Bias current, 50 uA into ibias, one mirror output for each block
    Clock, 100 MHz, square wave with 100 ps edges
-   Reset release, at least 5 gate-bias time constants after the supply settles, the testbench releases rst_n 180 ns after a 20 ns supply ramp
+   Reset release, at least 380 ns after the supply and bias settle, the sign-off benches release rst_n 180 ns after a 20 ns supply ramp
    Input during calibration, a 2.44 GHz tone at -30 dBm from 50 ohm, the level at which the detector is sized
    Load, 50 ohm on rfout
 
 The gate bias of M1 settles through its poly resistor with a time constant of
-about 30 ns (8 kohm and 3.8 pF). You must keep rst_n low until it has
-settled, or the first codes are judged on an unsettled gain.
+about 30 ns (8 kohm and 3.8 pF), and the detector's held level settles more
+slowly. With rst_n released 180 ns after the supply ramp, as in the sign-off
+benches, the holds still fall by about 3.5 mV over the first codes at tt,
+against about 0.7 mV between neighbouring codes. A release 380 ns after the
+ramp held code 0 steady within 0.3 mV and chose the same code with the same
+gain at tt, so you should keep rst_n low for at least 380 ns after the supply
+and ibias reach their levels. The drift has not been bounded at the other
+corners or under mismatch.
 
 Results
 -------
@@ -99,18 +105,18 @@ distance from the worst figure to the limit, positive when the row is met.
    stability_k, above 1, 2.61, ss_cold, 1.61, cores extracted, met
    stability_delta, below 1, 0.991, ss_cold, 0.009, cores extracted, met
    tuning_loop, at most 0.01, 4.0e-7, ff_cold, 0.01, cores extracted, met
-   iip3, at least -14 dBm, "model.iip3_dbm, bench model", , , model, to be filled from the final run
-   iip3_stretch, at least -8 dBm (stretch), "model.iip3_dbm, bench model", tt only, , model, to be filled from the final run
-   model_gain, at most 0.7 dB, "model.gain_error_db, bench model", , , model against transistors, to be filled from the final run
+   iip3, at least -14 dBm, +1.30 dBm, ff_cold, 15.30 dB, model (fitted on cores extracted), met
+   iip3_stretch, at least -8 dBm (stretch), +2.60 dBm, tt only, 10.60 dB, model (fitted on cores extracted), met
+   model_gain, at most 0.7 dB, 0.090 dB, ss_hot, 0.610 dB, model against cores extracted, met
    power, at most 17 mW, 9.26 mW, tt only, 7.74 mW, cores extracted, met
    comparator_offset, none (stretch), 1.33 mV sigma, "tt only, 30 samples", , schematic, measured
    detector_step, at least 0 mV (stretch), 8.03 mV, ss_hot, 8.03 mV, schematic, met
    detector_margin (goal), at least 5, 6.0, "ss_hot step, tt offset", 1.0, schematic, met
-   logic_bench, 0 failures, "logic.failures, bench logic", tt only, , RTL with the model, to be filled from the final run
-   logic_reset, 0 unknowns, "logic.reset_unknowns, bench logic", tt only, , RTL in Icarus, to be filled from the final run
-   flow_violations, 0, "flow.route_violations, bench flow", tt only, , routed logic, to be filled from the final run
-   flow_setup, at least 0 ns, "flow.setup_slack_ns, bench flow", slow and fast with 5 % derate, , routed logic, to be filled from the final run
-   flow_hold, at least 0 ns, "flow.hold_slack_ns, bench flow", slow and fast with 5 % derate, , routed logic, to be filled from the final run
+   logic_bench, 0 failures, 0 of 800 model chips, model corners, 0, RTL with the model, met
+   logic_reset, 0 unknowns, 0, Icarus reset test, 0, RTL, met
+   flow_violations, 0, 0, routed once, 0, routed logic, met
+   flow_setup, at least 0 ns, 0.966 ns, slow with 5 % derate, 0.966 ns, routed logic, met
+   flow_hold, at least 0 ns, 0.093 ns, fast with 5 % derate, 0.093 ns, routed logic, met
    band_centre (project), at most 5 %, 3.28 %, ss_hot sample 2, 1.72 %, cores extracted, met
    beta_phase (project), at most 2 deg, 7.06 deg, ss_hot, -5.06 deg, cores extracted, missed (open)
    dac_error (project), at most 1 %, 50.5 %, ss_cold, -49.5 %, schematic, missed (open)
@@ -152,11 +158,44 @@ stayed within 3.3 % of 2.44 GHz at every corner and sample.
 Linearity
 ~~~~~~~~~
 
-The schematic two-tone record (bench twotone, 2.40 and 2.48 GHz, codes 0, 7
-and 15, outside CI) gives a least IIP3 of +1.3 dBm (ff_cold, code 0) and an
+IIP3 is judged on the real-number model, whose parameters the model bench
+fits at every corner from AC runs over all 16 codes and two-tone runs at
+2.40 and 2.48 GHz at codes 0, 7 and 15, at -30 and -25 dBm a tone. The model's
+IIP3 is the worst over the codes whose model gain lies within 0.5 dB of its
+peak, which at Q near 1 is every code. The transistor intercepts at codes 0, 7
+and 15 lie 0.06 to 0.35 dB above the model's, and the IM3 slope between the
+two levels is 2.83 to 3.13 dB/dB at every corner.
+
+.. csv-table::
+   :header: Corner, Model IIP3, "Transistor IIP3, codes 0, 7 and 15", IM3 slope, model_gain
+
+   tt, +2.60 dBm, "+2.70, +2.69, +2.84 dBm", 2.88 to 2.96, 0.055 dB
+   ss_hot, +4.10 dBm, "+4.23, +4.17, +4.39 dBm", 2.83 to 2.89, 0.090 dB
+   ss_cold, +1.80 dBm, "+1.92, +1.91, +2.15 dBm", 2.84 to 2.94, 0.062 dB
+   ff_cold, +1.30 dBm, "+1.36, +1.40, +1.54 dBm", 3.02 to 3.13, 0.029 dB
+
+``make linearity`` records the two-tone intercept at every code from -40 to
+-15 dBm a tone beside the model (``doc/linearity.rst``, run at tt only). The
+intercept stays within 0.35 dB from -40 to -20 dBm a tone. Between -20 and
+-15 dBm the IM3 slope rises to 4.0 to 4.2 dB/dB at every code, because the
+output stage starts to compress, so you should not use the model's IIP3 for
+tones of -15 dBm or more. The schematic record of bench twotone gives an
 input 1 dB compression point of -9.4 to -7.7 dBm at code 7 over the corners.
-The iip3 rows are judged on the real-number model, whose parameters come from
-such runs.
+
+Real-number model
+~~~~~~~~~~~~~~~~~
+
+``model/listune_model.sv`` gives S21, S11 and IIP3 at 2.44 GHz against the
+code for each corner, for logic testbenches and for records too long for the
+transistors. It is the small-signal circuit written as equations. The coils,
+DC block, tap, winding and pad capacitance are the designed values, and the
+transistor quantities (gm and its delay, the gate-source and gate shunt
+admittances, the cascode transfer, the drain capacitance, beta at codes 0, 7,
+8 and 15, and the gate intercept) are fitted at codes 0, 7, 8 and 15 and
+judged at all 16. ``model/README.md`` gives its ports, equations and
+parameters. Because the passives are fixed, a circuit whose coils differ from
+the design disagrees with the model: with Ls typed as 0.06 nH in place of
+0.6 nH, model_gain reads 1.78 dB at tt and 1.52 dB at ss_hot.
 
 Calibration sequence
 --------------------
@@ -184,9 +223,68 @@ cycle, so vtune settles through the shorted resistors.
 
    first settle cycle, 2 to 3 clock cycles, synchroniser and start cycle
    done asserted, 665.4 ns at ss_hot (worst) and tt, calibrate bench (cores extracted)
-   done asserted, 660 to 670 ns, logic testbench releasing reset at eleven phases of the clock
+   done asserted, 660 to 670 ns, logic testbench of make test releasing reset at eleven phases of the clock
+   done asserted, 670 ns at the latest, logic bench (800 model chips)
 
 The code and done stay fixed after done until rst_n is asserted again.
+
+Calibration logic
+~~~~~~~~~~~~~~~~~
+
+The logic bench runs ``rtl/cal_fsm.sv`` in Icarus against the real-number
+model on 800 chips, 200 at each model corner with fixed seeds. Each chip has
+its own resonance spread (uniform within 3.3 %, the widest band-centre
+distance of the sign-off run), comparator offset (sigma 1.33 mV), latch
+memory of up to 0.25 mV, detector slope (11.26 mV for 0.5 dB at tt and the
+least measured, 8.03 mV, at the other corners) and ripple at the holds. For
+every chip the bench checks that the final code is the one that the
+two-decision rule gives for the same held levels, that done rises within
+700 ns, that the code stays fixed after done, that the chosen code lies
+within 0.5 dB of the chip's model peak, and that no output is unknown. Two
+chips of each corner are also released at 25 phases of the clock, down to
+20 ps from a rising edge, and must repeat the same search. The Icarus reset
+test asserts rst_n at 50 points of the search and releases it at 25 phases,
+and counts every unknown output.
+
+.. csv-table::
+   :header: Figure, Value, Source
+
+   failed checks, 0, logic bench
+   unknown outputs after reset, 0, Icarus reset test
+   worst loss against the model peak, 0.103 dB (ss_cold), logic bench
+   latest done, 670 ns, logic bench
+
+``flow/run.sh`` takes cal_fsm through the kit's stock OpenROAD flow and times
+the routed design with its own parasitics at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5 % derate. The SDC sets a 100 MHz
+clock.
+
+.. csv-table::
+   :header: Figure, Value
+
+   detailed-route violations, 0
+   worst setup slack, 0.966 ns (slow corner)
+   worst hold slack, 0.093 ns (fast corner)
+   logic power, 211 uW at the fast corner and 140 uW at the slow corner
+
+The logic power comes from the flow's report at its default activity. It is
+not part of the power row, which is measured on the transistors with the logic
+in d_cosim, so the total at tt is about 9.26 mW for the analog blocks and the
+kit buffers plus up to 0.21 mW for the logic.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+The sign-off run plants four slips in copies of the project, and each must
+turn a passing check into a failing one.
+
+.. csv-table::
+   :header: Fault, Caught by
+
+   bias mirror drawn at the minimum length, bias_error
+   lna_core guard ring drawn without its contact row, LVS of lna_core
+   degeneration coil typed as 0.06 nH, model_gain
+   a code that wins on its first decision alone, logic_bench
 
 Curves
 ------
@@ -229,11 +327,11 @@ over the codes.
 
 The calibration transient at tt. The upper panel shows both held outputs,
 the middle panel their difference and the lower panel the applied code.
-rst_n rises at 200 ns and done at 865.5 ns, with code 14 applied. Note that
-the held level is still falling from the power-up transient during the first
-five codes, from about 432 mV to 424.5 mV, while the gain differences
-between all 16 codes move it by only about 2.5 mV (11.3 mV for 0.5 dB at
-tt).
+rst_n rises at 200 ns and done at 865.5 ns, with code 14 applied. The held
+level is still falling from the power-up transient during the first codes,
+by about 3.5 mV against about 0.7 mV between neighbouring codes (11.3 mV for
+0.5 dB at tt). A run with rst_n at 400 ns chose the same code (see Operating
+conditions).
 
 Layout
 ------
@@ -308,27 +406,24 @@ itself was not run on such a case.
 Open rows
 ---------
 
-The rows below stand in ``signoff/pending``, so no release can be cut yet.
+The items below stand in ``signoff/pending``, so no release can be cut yet.
+Each is still run and printed in every sign-off run.
 
 .. csv-table::
    :header: Item, Kind, Reason
 
-   "iip3, model_gain", locked rows, "the real-number model and its bench are not yet in the sign-off run, IIP3 must be the worst over every code within 0.5 dB of the peak gain"
-   "logic_bench, logic_reset", locked rows, "the self-checking bench around the model and the Icarus reset test are not yet in the sign-off run, the logic testbench of make test checks reset for unknowns at eleven release phases meanwhile"
-   "flow_violations, flow_setup, flow_hold", locked rows, the OpenROAD flow of the logic is not yet in the sign-off run
-   beta_phase, project row, "beta lags too far at ss_hot and ss_cold (5.6 degrees at ss_cold), while tt and ff_cold are met"
-   dac_error, project row, the charge of the vtune switches leaves vtune far off its settled step at the sample instant at ss_cold and above the limit at tt
-   "fault_circuit_model, fault_logic", planted faults, a circuit fault that moves a figure of the model and a logic fault come with the model and the logic bench
+   beta_phase, project row, "beta lags by 7.1 degrees at ss_hot and 5.6 degrees at ss_cold against 2 degrees, while tt (1.2 degrees) and ff_cold (1.4 degrees) are met"
+   dac_error, project row, "the charge of the vtune switches leaves vtune 4.9 % (tt) to 50.5 % (ss_cold) off its settled step at the sample instant, against 1 %"
    tuning_range, plan budget, "beta runs from +0.15 at code 0 to -0.014 at code 15 at tt, against +-0.2 with its zero between codes 7 and 8, because a stronger common-source device would raise the noise figure at code 15 above 4.5 dB at ss_hot"
-   detector_step_budget, plan budget, "the held step for 0.5 dB at ss_hot is about a third of the planned 25 mV, because the held level at ss_cold bounds the detector gain"
-   comparator_error, plan budget, "the comparator error sigma at tt (offset and memory, the comparator_offset row) is about twice the planned 0.7 mV"
+   detector_step_budget, plan budget, "the held step for 0.5 dB at ss_hot is 8.0 mV against the planned 25 mV, because the held level at ss_cold bounds the detector gain"
+   comparator_error, plan budget, "the comparator error sigma at tt (offset and memory) is 1.33 mV against the planned 0.7 mV"
    detector_ripple, plan budget, "the ripple at the hold is 0.32 mV at tt, 0.59 mV at ss_hot and 0.97 mV at ss_cold against 0.2 mV"
    detector_settling, plan budget, the held output settles in 18.9 to 19.3 ns against 12 ns
    toggle_loss, plan budget, "the held difference loses about 3.6 % at each swap toggle, so two holds 12 mV apart keep about a third of it after 30 toggles against 0.5 mV lost in 600 ns"
    detcmp_current, plan budget, the detector and comparator draw 0.45 to 0.55 mA against 0.4 mA
    crossing_detector_margin, crossing, "the detector step falls to 6.3 mV (fast and hot at low supply) and 6.1 mV (slow transistors with fast passives), so the detector margin would be 4.6 to 4.8 against 5"
-   reading_tests, tests, the readings of the offset and detector benches have no known-answer test of their own
+   release_settling, start-up, "the holds still fall by about 3.5 mV over the first codes after a release 180 ns after the supply ramp at tt, and the drift has not been bounded at the other corners or under mismatch"
 
-The rows beta_phase and dac_error do not stop the calibration from meeting
-function, search_loss and band_centre at every corner, but they stay open
-until they are met or shown to be out of reach.
+The open rows do not stop the calibration from meeting function, search_loss
+and band_centre at every corner and mismatch sample, but they stay open until
+they are met or shown to be out of reach.
