@@ -232,7 +232,11 @@ gives the figures of the whole sign-off run.
      - The logic testbench releases reset at 11 phases of the clock:
        done comes 660 to 670 ns after the release, no output is unknown.
        The calibrate bench gives done at 665.4 ns; the reset-release sweep
-       is in the crossing record.
+       is in the crossing record. The logic bench (row logic_bench) releases
+       reset at 25 phases, down to 20 ps from a rising edge, on 8 model
+       chips, and its reset test (row logic_reset) asserts reset at 50
+       points of the search: the same search each time, done 670 ns after
+       the release at the latest, no unknown output.
    * - 19
      - A steeper detector does not fit 1.08 V at ss_cold.
      - would block the search
@@ -278,4 +282,8 @@ gives the figures of the whole sign-off run.
        about 160 ohm and swings less.
      - Bench twotone (record outside CI, codes 0, 7 and 15, two levels 5 dB
        apart): IIP3, IM3 slope and the cascode's margin per corner in the
-       README.
+       README. The model bench repeats the two levels at every corner in CI
+       and fails on a slope more than 0.5 dB/dB off 3 (2.83 to 3.13 with the
+       cores extracted). The linearity record at tt finds slopes of 4.0 to
+       4.2 between -20 and -15 dBm a tone, where the output starts to
+       compress.
