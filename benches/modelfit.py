@@ -178,11 +178,14 @@ def im3_slopes(levels_dbm, runs):
     return tuple((runs[1]["product"][side] - runs[0]["product"][side]) / span for side in (0, 1))
 
 
-def check_slopes(slopes, tolerance=SLOPE_TOLERANCE):
-    """Refuse a product that does not rise 3 dB for each dB of input"""
+def slope_error(slopes):
+    """Greatest distance of the IM3 slopes from 3 dB for each dB of input"""
+    if not slopes:
+        raise MeasurementError("no IM3 slope")
     for slope in slopes:
-        if not math.isfinite(slope) or abs(slope - 3.0) > tolerance:
-            raise MeasurementError(f"IM3 slope {slope:.3f} dB/dB is off 3 by more than {tolerance}")
+        if not math.isfinite(slope):
+            raise MeasurementError(f"IM3 slope {slope} is not a number")
+    return max(abs(slope - 3.0) for slope in slopes)
 
 
 def gate_intercept(iip3_dbm, gate_gain):

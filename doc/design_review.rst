@@ -282,8 +282,8 @@ gives the figures of the whole sign-off run.
        about 160 ohm and swings less.
      - Bench twotone (record outside CI, codes 0, 7 and 15, two levels 5 dB
        apart): IIP3, IM3 slope and the cascode's margin per corner in the
-       README. The model bench repeats the two levels at every corner in CI
-       and fails on a slope more than 0.5 dB/dB off 3 (2.83 to 3.13 with the
-       cores extracted). The linearity record at tt finds slopes of 4.0 to
+       README. The model bench repeats the two levels at every corner in CI,
+       and its row im3_slope fails on a slope more than 0.5 dB/dB off 3
+       (2.83 to 3.13 with the cores extracted). The linearity record at tt finds slopes of 4.0 to
        4.2 between -20 and -15 dBm a tone, where the output starts to
        compress.

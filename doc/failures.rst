@@ -602,6 +602,15 @@ Gate current split by assumption
    still meets the transistors within 0.055 dB, and the same fault moves
    gain_error_db to 1.78 dB (bench model, tt, cores extracted).
 
+Planted coil fault counted as no catch
+   With Ls typed as 0.06 nH the model bench exited with an error at tt and
+   ff_cold, because the IM3 slope left the 3:1 region (2.43 and 4.05 dB/dB),
+   and a fault whose bench stops is no catch, although model_gain read 1.52
+   and 1.77 dB at the other two corners. Fix: the slope check is the row
+   im3_slope, so the bench prints every figure and the slope fails as a row.
+   A 10 ps step, tried to halve the bench's time, moved the slopes at tt to
+   2.36 to 2.70 dB/dB, so the step stays 5 ps.
+
 String parameters in Icarus
    Icarus 13 stopped with "Unable to bind variable" when the corner reached
    the model through a parameter of the sweep module, and aborted on an

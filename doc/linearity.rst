@@ -57,11 +57,12 @@ Misses
 ------
 
 Between -20 and -15 dBm a tone the IM3 slope is 4.04 to 4.15 dB/dB at every
-code, off 3 by more than the 0.5 dB/dB that the model bench accepts (16
-misses, bench figure slope_misses). The intercept read at -15 dBm falls to
--0.03 to +0.19 dBm. The output stage starts to compress there, so the model
-does not describe the circuit at -15 dBm a tone and above, and you should not
-use its IIP3 to predict products of tones that strong.
+code, off 3 by more than the 0.5 dB/dB that the row im3_slope of the model
+bench accepts (16 misses, bench figure slope_misses). The intercept read at
+-15 dBm falls to -0.03 to +0.19 dBm. The output stage starts to compress
+there, so the model does not describe the circuit at -15 dBm a tone and
+above, and you should not use its IIP3 to predict products of tones that
+strong.
 
 The record has been run at tt only. The other corners (ss_hot, ss_cold and
 ff_cold) have not been run.

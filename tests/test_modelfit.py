@@ -75,7 +75,7 @@ def test_slope_of_a_cubic_is_three():
         runs.append(modelfit.tone_levels(time, output, TONES, WINDOW))
     slopes = modelfit.im3_slopes((-30.0, -25.0), runs)
     assert slopes == pytest.approx((3.0, 3.0), abs=0.01)
-    modelfit.check_slopes(slopes)
+    assert modelfit.slope_error(slopes) < 0.01
 
 
 def test_slope_in_both_level_orders():
@@ -85,10 +85,16 @@ def test_slope_in_both_level_orders():
     assert modelfit.im3_slopes((-25.0, -30.0), [high, low]) == pytest.approx((3.0, 3.4))
 
 
-@pytest.mark.parametrize("slopes", [(3.0, 2.4), (3.6, 3.0), (2.0, 2.0), (float("nan"), 3.0), (-3.0, 3.0)])
-def test_wrong_slope_fails(slopes):
+@pytest.mark.parametrize("slopes, error", [((3.0, 2.4), 0.6), ((3.6, 3.0), 0.6), ((2.0, 2.0), 1.0),
+                                           ((-3.0, 3.0), 6.0), ((3.2, 2.9), 0.2), ((2.9, 3.2), 0.2)])
+def test_slope_error(slopes, error):
+    assert modelfit.slope_error(slopes) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("slopes", [(float("nan"), 3.0), (3.0, float("inf")), ()])
+def test_slope_error_refuses_garbage(slopes):
     with pytest.raises(MeasurementError):
-        modelfit.check_slopes(slopes)
+        modelfit.slope_error(slopes)
 
 
 def test_slope_refuses_equal_levels():

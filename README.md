@@ -37,7 +37,7 @@ python3 -m pip install -r requirements-test.txt && make test
 
 ## Results
 
-The figures below come from `bash .ci/run` in a clean clone of commit 767f0ca (25 minutes on 8 cores, verdicts SIGNOFF OPEN for `listune`, SIGNOFF PASS for `lna_core` and `tune_gm`). In every whole-circuit bench lna_core and tune_gm are simulated from their extracted layouts (capacitance only) and the other blocks (tune_dac, detector, comparator, bias, the kit buffers) from their schematics, so the sign-off tool labels these rows "on the schematic". The worst value is taken over the four corners and, where the row asks for it, over four seeded mismatch samples at each.
+The figures below come from `bash .ci/run` in a clean clone of commit 68f6bed (31.4 minutes on 8 cores, verdicts SIGNOFF FAIL for `listune`, SIGNOFF PASS for `lna_core` and `tune_gm`). That run failed on one check: the planted degeneration-coil fault made the model bench stop on its IM3 slope check at two corners, which counts as no catch. The slope check is now the row im3_slope, so the bench prints every figure under the fault. The faulted bench was run again at tt only after that change, not in a whole CI run. The datasheet (`doc/datasheet.rst`) gives every row with its margin. In every whole-circuit bench lna_core and tune_gm are simulated from their extracted layouts (capacitance only) and the other blocks (tune_dac, detector, comparator, bias, the kit buffers) from their schematics, so the sign-off tool labels these rows "on the schematic". The worst value is taken over the four corners and, where the row asks for it, over four seeded mismatch samples at each.
 
 | Row | Limit | At tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -62,11 +62,14 @@ The figures below come from `bash .ci/run` in a clean clone of commit 767f0ca (2
 | bias_error (project row) | at most 5 % | 0.48 % | 0.92 % | ff_cold | schematic | met |
 | core_stability_k (lna_core) | above 1 | see Layout | | | extracted | met at every corner |
 | tune_loop (tune_gm) | at most 0.01 | see Layout | | | extracted | met at every corner |
-| iip3, iip3_stretch, model_gain | -14 dBm, -8 dBm, 0.7 dB | | | | | not built: the real-number model comes next |
-| logic_bench, logic_reset | 0, 0 | | | | | not built: the logic bench comes with the model |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | | | not built: the OpenROAD flow comes next |
+| iip3 | at least -14 dBm | +2.60 dBm | +1.30 dBm | ff_cold | model fitted on cores extracted | met |
+| iip3_stretch | at least -8 dBm | +2.60 dBm | +2.60 dBm | tt | model | met |
+| model_gain | at most 0.7 dB | 0.055 dB | 0.090 dB | ss_hot | model against cores extracted | met |
+| im3_slope (project row) | at most 0.5 dB/dB | 0.12 | 0.17 | ss_hot | cores extracted | met (slopes 2.83 to 3.13 in the model bench runs; added after the CI run) |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | 0, 0 | 800 model chips at 4 corners | RTL with the model | met |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 0.966 ns, 0.093 ns | | setup at slow, hold at fast, 5 % derate | routed logic | met |
 
-The planted faults of this revision are both caught in the same run: the bias mirror drawn at minimum length fails bias_error, and the lna_core guard ring without its contact row fails LVS.
+In that run the bias mirror drawn at minimum length failed bias_error, the lna_core guard ring without its contact row failed LVS, and the code that wins on its first decision alone failed logic_bench (495 failed checks). The degeneration coil typed as 0.06 nH moved model_gain to 1.52 dB (ss_hot) and 1.77 dB (ss_cold) but was not counted, as said above. The logic's own power from the flow's report is 140 uW (slow) to 211 uW (fast), which the power row, measured on the transistors with the logic in d_cosim, leaves out.
 
 ### Calibration at each corner
 
@@ -128,7 +131,7 @@ At ss_cold the deck at code 15 stopped on its operating point (timestep too smal
 
 ### Processor time
 
-The processor time of one run of each bench at one corner, from `/usr/bin/time` around `signoff sim` while the benches were designed (one thread each). The whole CI run took 10,534 processor seconds and 25 minutes of wall time on 8 cores.
+The processor time of one run of each bench at one corner, from `/usr/bin/time` around `signoff sim` while the benches were designed (one thread each). The last whole CI run took 12,050 processor seconds and 31.4 minutes of wall time on 8 cores, over the 30 minutes aimed at: the spec check took 1,512 s and the fault check 339 s after it, because the faulted model bench ran two corners at a time.
 
 | Bench | Runs in a whole sign-off | Processor time of one run |
 |---|---|---|
@@ -143,7 +146,11 @@ The processor time of one run of each bench at one corner, from `/usr/bin/time` 
 | bias | 4, and 4 more for the planted fault | 3 to 5 s |
 | core (lna_core) | 4 | about 3 s |
 | tuneloop (tune_gm) | 4 | about 17 s |
+| model | 4, and 4 more for the planted fault | 164 to 193 s |
+| logic | 1, and 1 more for the planted fault | about 6 s |
+| flow | 1 | about 140 s (2 cores, 100 s wall) |
 | twotone (record) | outside CI | about 6 minutes |
+| linearity (record, `make linearity`) | outside CI | 2,468 s at tt |
 
 ## Pins
 
@@ -173,5 +180,7 @@ The analog top level is `design/listune.spice` (subcircuit `listune`) and the lo
 | `tools/rfmeas.py` | measurements of the benches (K, Delta, noise figure, beta, tone, ring ratio) |
 | `tests/` | the logic testbench, the measurement tests and the planted faults |
 | `signoff/` | the three sign-off configurations, the locked limits and the pending list |
+| `model/` | the real-number model, its designed passives and its sweep |
+| `flow/` | the OpenROAD flow script, configuration and SDC of the calibration logic |
 | `crossings/` | the configuration of the crossing runs, which run outside CI |
-| `doc/` | the design review table, the design failures, the crossing record and the layout snapshots |
+| `doc/` | the datasheet and its curves (`doc/plots.py`, `make plots`, needs matplotlib), the design review table, the design failures, the crossing and linearity records and the layout snapshots |
