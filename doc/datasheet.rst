@@ -85,7 +85,10 @@ passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V,
 -40 C, fast passives). Rows with samples are also judged over four
 fixed-seed mismatch samples at each corner.
 
-The figures come from ``bash .ci/run`` in a clean clone of commit 767f0ca.
+The figures come from ``bash .ci/run`` in a clean clone of commit 767f0ca,
+and those of the model, logic and flow rows from the run of commit 68f6bed,
+whose transistor rows gave the same figures. Row im3_slope was added after
+that run and its figures are from the model bench runs of the same code.
 In the whole-circuit benches lna_core and tune_gm are simulated from their
 extracted layouts (capacitance only) and the other blocks from their
 schematics, which the table calls "cores extracted". The margin is the
@@ -108,6 +111,7 @@ distance from the worst figure to the limit, positive when the row is met.
    iip3, at least -14 dBm, +1.30 dBm, ff_cold, 15.30 dB, model (fitted on cores extracted), met
    iip3_stretch, at least -8 dBm (stretch), +2.60 dBm, tt only, 10.60 dB, model (fitted on cores extracted), met
    model_gain, at most 0.7 dB, 0.090 dB, ss_hot, 0.610 dB, model against cores extracted, met
+   im3_slope (project), at most 0.5 dB/dB, 0.17, ss_hot, 0.33, cores extracted, met
    power, at most 17 mW, 9.26 mW, tt only, 7.74 mW, cores extracted, met
    comparator_offset, none (stretch), 1.33 mV sigma, "tt only, 30 samples", , schematic, measured
    detector_step, at least 0 mV (stretch), 8.03 mV, ss_hot, 8.03 mV, schematic, met
