@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+from rfmeas import format_figure  # noqa: E402
 
 NUMBER = r"[+-]?\d+(?:\.\d+)?"
 MAX_SHOWN = 20
@@ -131,11 +134,11 @@ def main():
         report(f"error: {error}")
         return 1
 
-    print(f"failures = {bench['failed'] + reset['failed']}")
-    print(f"reset_unknowns = {reset['unknowns']}")
-    print(f"chips = {bench['chips']}")
-    print(f"search_loss_db = {bench['loss']:.4f}")
-    print(f"done_ns = {bench['done']:.1f}")
+    print(format_figure("failures", bench["failed"] + reset["failed"]))
+    print(format_figure("reset_unknowns", reset["unknowns"]))
+    print(format_figure("chips", bench["chips"]))
+    print(format_figure("search_loss_db", bench["loss"]))
+    print(format_figure("done_ns", bench["done"]))
     return 0
 
 

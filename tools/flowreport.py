@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from rfmeas import format_figure
+
 DESIGN_PATH = Path("ihp-sg13g2") / "cal_fsm" / "base"
 CORNERS = ("slow", "fast")
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
@@ -102,10 +104,10 @@ def main():
         print(f"flowreport: {corner} {check} slack {value:.4f} ns", file=sys.stderr)
     for corner, value in sorted(totals.items()):
         print(f"flowreport: {corner} power {value:.1f} uW", file=sys.stderr)
-    print(f"route_violations = {violations}")
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
-    print(f"power_uw = {power:.1f}")
+    print(format_figure("route_violations", violations))
+    print(format_figure("setup_slack_ns", setup))
+    print(format_figure("hold_slack_ns", hold))
+    print(format_figure("power_uw", power))
     return 0
 
 
