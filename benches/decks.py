@@ -27,3 +27,27 @@ def run_deck(folder, name, text, bench):
     if result.returncode != 0:
         raise MeasurementError(f"ngspice exited {result.returncode}, see {log_path}")
     return log_path
+
+
+def run_decks(folder, named_texts, bench):
+    """Run several decks side by side, one ngspice process each, and refuse any failed run.
+
+    Every deck runs to its end before a failure is raised, so each keeps its log.
+    """
+    started = []
+    for name, text in named_texts:
+        path = write_deck(folder, name, text)
+        print(f"{bench}: running {path}", file=sys.stderr, flush=True)
+        log_path = os.path.join(folder, f"{name}.log")
+        handle = open(log_path, "w")
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        started.append((process, handle, log_path))
+    failed = []
+    for process, handle, log_path in started:
+        code = process.wait()
+        handle.close()
+        if code != 0:
+            failed.append(f"ngspice exited {code}, see {log_path}")
+    if failed:
+        raise MeasurementError("; ".join(failed))
+    return [log_path for _, _, log_path in started]

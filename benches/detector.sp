@@ -50,10 +50,17 @@ set level = "$&va0"
 
 * Cap the step at 5 ps. Coarser steps rectify the tone numerically, and
 * the detector output then wanders by about 0.3 mV with the clock edges.
-tran 5p 660n 0 5p
+tran 5p 70n 0 5p
 
-* Read step, ripple, settling and droop
+* Read step, ripple and settling
 source $ROOT/benches/detector_track.ngs
+
+* Hold both levels for 590 ns and read the droop. The droop is the leakage
+* of the open holds, which the wander of the tracking detector output hardly
+* reaches, so this long run takes 20 ps steps: at tt it read 0.0011 mV,
+* against 0.0010 mV with 5 ps steps throughout, in 40 % less time.
+tran 20p 660n 0 20p
+source $ROOT/benches/detector_droop.ngs
 
 * Repeat the step at the higher amplitude with swap toggling, to 150 ns
 alterparam tone = 0.05

@@ -113,14 +113,17 @@ def tone_name(code, level):
 
 # Decks
 
-def write_runs():
+def small_signal_runs():
     probes = " ".join(modelfit.PROBES)
     runs = [AC_RUN.format(code=code, freq=F_RF_HZ, probes=probes) for code in CODES]
     runs += [ALTERED_RUN.format(code=code, freq=F_RF_HZ, probes=probes, inductance=ALTERED_LS) for code in FIT_CODES]
-    runs += [TONE_RUN.format(code=code, level=level, emf=modelfit.emf_peak(level), step=STEP_S, stop=STOP_S,
-                             name=tone_name(code, level))
-             for code in TONE_CODES for level in LEVELS_DBM]
     return runs
+
+
+def tone_runs(code):
+    return [TONE_RUN.format(code=code, level=level, emf=modelfit.emf_peak(level), step=STEP_S, stop=STOP_S,
+                            name=tone_name(code, level))
+            for level in LEVELS_DBM]
 
 
 # Model
@@ -172,13 +175,16 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     passives = modelfit.read_passives(os.path.join(MODEL_DIR, "listune_passives.svh"))
 
-    # Run every code in AC, the fit codes again with another Ls, and the two tones in one deck
+    # Run every code in AC and the fit codes again with another Ls in one deck,
+    # and the two tones of each tone code in a deck of its own, side by side.
     # The second Ls changes the ratio of v_gs to the gate voltage, which splits the gate
     # current between the gate-source admittance and the shunt to ground.
-    runs = write_runs()
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, vdd=vdd, freq_a=TONES_HZ[0], freq_b=TONES_HZ[1], runs="\n\n".join(runs))
-    decks.run_deck(folder, "model", deck, "model")
+    def deck(runs):
+        return DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                           root=ROOT, vdd=vdd, freq_a=TONES_HZ[0], freq_b=TONES_HZ[1], runs="\n\n".join(runs))
+    named = [("model", deck(small_signal_runs()))]
+    named += [(f"model_tone_{code}", deck(tone_runs(code))) for code in TONE_CODES]
+    decks.run_decks(folder, named, "model")
 
     # Split the circuit into its blocks at every code
     per_code = {}

@@ -296,7 +296,10 @@ Hysteresis of a few millivolts
 
 Clock-synchronous wander in the detector bench
    A 0.3 mV wander was numerical rectification of the tone with 10 to 20 ps
-   steps. Fix: the detector bench caps the step at 5 ps.
+   steps. Fix: the detector bench caps the step at 5 ps while the holds
+   track. Its 590 ns droop run, where both holds stay open, takes 20 ps
+   steps: at tt it read 0.0011 mV against 0.0010 mV at 5 ps (schematic,
+   detector bench), in 146 s against 249 s for the whole bench.
 
 Detector ripple above budget (open)
    The ripple at the holds is 0.27 mV peak to peak at tt and 0.51 mV at

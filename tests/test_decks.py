@@ -41,3 +41,18 @@ def test_failed_deck_raises(tmp_path):
     broken = DIVIDER.replace("r2 b 0 1k", "r2 b 0 1k\nq9 x y z nomodel")
     with pytest.raises(MeasurementError):
         decks.run_deck(str(tmp_path), "broken", broken, "test")
+
+
+def test_decks_run_side_by_side(tmp_path):
+    other = DIVIDER.replace("r2 b 0 1k", "r2 b 0 3k").replace("divider.txt", "other.txt")
+    logs = decks.run_decks(str(tmp_path), [("divider", DIVIDER), ("other", other)], "test")
+    assert [Path(path).name for path in logs] == ["divider.log", "other.log"]
+    assert float((tmp_path / "divider.txt").read_text().split("=")[1]) == pytest.approx(0.5)
+    assert float((tmp_path / "other.txt").read_text().split("=")[1]) == pytest.approx(0.75)
+
+
+def test_one_failed_deck_among_several_raises_after_all_end(tmp_path):
+    broken = DIVIDER.replace("r2 b 0 1k", "r2 b 0 1k\nq9 x y z nomodel")
+    with pytest.raises(MeasurementError, match="broken.log"):
+        decks.run_decks(str(tmp_path), [("broken", broken), ("divider", DIVIDER)], "test")
+    assert float((tmp_path / "divider.txt").read_text().split("=")[1]) == pytest.approx(0.5)

@@ -37,15 +37,15 @@ bvb vb 0 v = time < 40n ? 0.5 : (time < 60n ? 0.5 - {step}*(1 - exp(-(time - 40n
 .control
 set level = "0.6"
 tran 5p {stop} 0 5p
-source {benches}/detector_track.ngs
+source {benches}/{script}
 .endc
 .end
 """
 
 
-def track_deck(step="20m", tau="2n", stop="660n"):
+def track_deck(step="20m", tau="2n", stop="70n", script="detector_track.ngs"):
     return (TRACK.replace("{step}*", step + "*").replace("{tau}", tau)
-            .replace("{stop}", stop).replace("{benches}", str(BENCHES)))
+            .replace("{stop}", stop).replace("{benches}", str(BENCHES)).replace("{script}", script))
 
 
 def test_track_known_holds(tmp_path):
@@ -54,7 +54,7 @@ def test_track_known_holds(tmp_path):
     assert figures["step_low_mv"] == pytest.approx(20.0, abs=0.05)
     assert figures["swing_low_mv"] == pytest.approx(100.0, abs=0.05)
     assert figures["ripple_mv"] == pytest.approx(1.0, abs=0.05)
-    assert figures["droop_mv"] == pytest.approx(0.3, abs=0.02)
+    assert "droop_mv" not in figures
 
     # 1 % of 20 mV is reached 2 ns * ln(100) = 9.2 ns after B opens
     assert 8.8 < figures["settle_ns"] < 10.3
@@ -80,6 +80,25 @@ def test_track_short_run_fails(tmp_path):
     assert code != 0
     assert "error: hold A not read" in log
     assert "step_low_mv" not in figures
+
+
+def test_droop_known_holds(tmp_path):
+    code, figures, log = run_deck(tmp_path, track_deck(stop="660n", script="detector_droop.ngs"))
+    assert code == 0, log
+    assert figures["droop_mv"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_droop_of_a_negative_difference(tmp_path):
+    code, figures, log = run_deck(tmp_path, track_deck(step="-20m", stop="660n", script="detector_droop.ngs"))
+    assert code == 0, log
+    assert figures["droop_mv"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_droop_short_run_fails(tmp_path):
+    code, figures, log = run_deck(tmp_path, track_deck(stop="600n", script="detector_droop.ngs"))
+    assert code != 0
+    assert "not read at the end" in log
+    assert "droop_mv" not in figures
 
 
 # Holds 20 mV apart at 64.5 ns. B, the best hold, rises by 0.4 mV over the
