@@ -109,8 +109,8 @@ def main():
 
         # Compile both testbenches from this tree
         run(["iverilog", "-g2012", "-s", "logic_tb", "-o", "logic_tb.vvp", "-I", str(Path(model).parent),
-             str(logic), model, str(ROOT / "benches" / "logic_tb.sv")], work)
-        run(["iverilog", "-g2012", "-s", "logic_reset_tb", "-o", "logic_reset_tb.vvp",
+             "-I", str(ROOT / "benches"), str(logic), model, str(ROOT / "benches" / "logic_tb.sv")], work)
+        run(["iverilog", "-g2012", "-s", "logic_reset_tb", "-o", "logic_reset_tb.vvp", "-I", str(ROOT / "benches"),
              str(logic), str(ROOT / "benches" / "logic_reset_tb.sv")], work)
 
         # Run the search bench and the reset test

@@ -11,20 +11,8 @@ module logic_reset_tb;
     logic       clk   = 1'b0;
     logic       rst_n = 1'b1;
     logic       dec   = 1'b0;
-    logic [3:0] code;
-    logic       sample_a, sample_b, swap, fast, done;
 
-    cal_fsm dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .dec      (dec),
-        .code     (code),
-        .sample_a (sample_a),
-        .sample_b (sample_b),
-        .swap     (swap),
-        .fast     (fast),
-        .done     (done)
-    );
+    `include "cal_fsm_harness.svh"
 
     always #5.0 clk = !clk;
 

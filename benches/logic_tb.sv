@@ -74,20 +74,8 @@ module logic_lane #(
     // Logic under test
     logic       rst_n = 1'b1;
     logic       dec   = 1'b0;
-    logic [3:0] code;
-    logic       sample_a, sample_b, swap, fast, done;
 
-    cal_fsm dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .dec      (dec),
-        .code     (code),
-        .sample_a (sample_a),
-        .sample_b (sample_b),
-        .swap     (swap),
-        .fast     (fast),
-        .done     (done)
-    );
+    `include "cal_fsm_harness.svh"
 
     // Chip draws
     integer seed = SEED;
@@ -179,15 +167,6 @@ module logic_lane #(
             $display("FAIL %s chip %0d: %s", CORNER, index, what);
         end
     endtask
-
-    // Reduce by XOR because this Icarus gets $isunknown wrong on a concatenation
-    function automatic bit outputs_known();
-        return (^{code, sample_a, sample_b, swap, fast, done}) !== 1'bx;
-    endfunction
-
-    function automatic bit outputs_in_reset();
-        return code == 4'd0 && sample_a && sample_b && !swap && !fast && !done;
-    endfunction
 
     // Count unknown outputs from each reset on
     bit watching = 1'b0;

@@ -17,9 +17,9 @@ $(RTL_BUILD)/cal_fsm_cosim.vvp: $(RTL_SOURCES) rtl/cal_fsm_cosim.sv
 	$(IVERILOG) -g2012 -Wall -s cal_fsm_cosim -o $@ $^
 
 # Compile the testbench
-$(RTL_BUILD)/cal_fsm_tb.vvp: $(RTL_SOURCES) tests/cal_fsm_tb.sv
+$(RTL_BUILD)/cal_fsm_tb.vvp: $(RTL_SOURCES) tests/cal_fsm_tb.sv benches/cal_fsm_harness.svh
 	mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -s cal_fsm_tb -o $@ $^
+	$(IVERILOG) -g2012 -I benches -s cal_fsm_tb -o $@ $(RTL_SOURCES) tests/cal_fsm_tb.sv
 
 # Run the testbench and fail on a missing summary, a failed check or a crash
 rtl-test: $(RTL_BUILD)/cal_fsm_tb.vvp rtl-synth rtl

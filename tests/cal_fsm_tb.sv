@@ -11,20 +11,8 @@ module cal_fsm_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       dec = 1'b0;
-    logic [3:0] code;
-    logic       sample_a, sample_b, swap, fast, done;
 
-    cal_fsm dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .dec      (dec),
-        .code     (code),
-        .sample_a (sample_a),
-        .sample_b (sample_b),
-        .swap     (swap),
-        .fast     (fast),
-        .done     (done)
-    );
+    `include "cal_fsm_harness.svh"
 
     always #(PERIOD / 2) clk = !clk;
 
@@ -56,15 +44,6 @@ module cal_fsm_tb;
             $display("  FAIL %s", what);
         end
     endtask
-
-    // Reduce by XOR because this Icarus gets $isunknown wrong on a concatenation
-    function automatic bit outputs_known();
-        return (^{code, sample_a, sample_b, swap, fast, done}) !== 1'bx;
-    endfunction
-
-    function automatic bit outputs_in_reset();
-        return code == 4'd0 && sample_a && sample_b && !swap && !fast && !done;
-    endfunction
 
     // Count any unknown output once the first reset is asserted
     bit reset_seen = 1'b0;
