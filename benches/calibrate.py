@@ -31,12 +31,7 @@ LOGIC_MARGIN = 0.25        # a bit within this fraction of vdd of half supply is
 SPICE_VALUE = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(f|p|n|u)?$")
 
 DECK = """listune calibration run
-.include {header}
-.include {netlist}
-.include {root}/design/coils.spice
-.include {root}/design/listune.spice
-.include {root}/benches/logic_levels.inc
-* Trapezoidal integration, because gear damped the tone by 0.4 dB at a 20 ps step
+""" + decks.CIRCUIT_INCLUDES + """* Trapezoidal integration, because gear damped the tone by 0.4 dB at a 20 ps step
 .options method=trap reltol=1e-3
 
 * Supply and bias ramped from zero in the transient, DC for the sweep
@@ -293,16 +288,9 @@ def main():
         ("band_centre_pct", band_centre_pct(f_least)),
         ("band_centre_ghz", f_least / 1e9),
     ]
-    for name, value in figures:
-        if isinstance(value, float) and not math.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-        print(rfmeas.format_figure(name, value))
+    rfmeas.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasurementError, KeyError, OSError) as error:
-        print(f"calibrate: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "calibrate")

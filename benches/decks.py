@@ -9,6 +9,16 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 from rfmeas import MeasurementError  # noqa: E402
 
+# The kit header and netlists that signoff gives, the coils and the top level,
+# as every whole-circuit deck includes them. A deck template puts this text
+# after its title and fills header, netlist and root in the same format call.
+CIRCUIT_INCLUDES = """.include {header}
+.include {netlist}
+.include {root}/design/coils.spice
+.include {root}/design/listune.spice
+.include {root}/benches/logic_levels.inc
+"""
+
 
 def write_deck(folder, name, text):
     path = os.path.join(folder, f"{name}.sp")
@@ -51,3 +61,12 @@ def run_decks(folder, named_texts, bench):
     if failed:
         raise MeasurementError("; ".join(failed))
     return [log_path for _, _, log_path in started]
+
+
+def bench_main(main, bench):
+    """Run a bench's main and turn a measurement error into a message and exit status 1"""
+    try:
+        sys.exit(main())
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"{bench}: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -103,8 +103,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasurementError, KeyError, OSError) as error:
-        print(f"linearity: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "linearity")

@@ -33,12 +33,7 @@ PARAMETERS = ("gm", "gm_delay", "g_gs", "c_gs", "g_shunt", "c_shunt", "alpha", "
 PARAMETER_LINE = re.compile(r"^parameter\s+(\w+)\s+(\S+)\s*$")
 
 DECK = """listune model bench block runs
-.include {header}
-.include {netlist}
-.include {root}/design/coils.spice
-.include {root}/design/listune.spice
-.include {root}/benches/logic_levels.inc
-* Gear, because trap stopped at ss_cold on a kit buffer's initial point
+""" + decks.CIRCUIT_INCLUDES + """* Gear, because trap stopped at ss_cold on a kit buffer's initial point
 .options method=gear reltol=1e-4
 
 .param emf_a=0 emf_b=0
@@ -72,25 +67,14 @@ set wr_vecnames
 .end
 """
 
-AC_RUN = """* Small signal at code {code}
+SMALL_SIGNAL_RUN = """* Small signal at code {code}{about}
 alterparam code = {code}
-reset
+reset{alter}
 ac lin 1 {freq} {freq}
 let i_secondary = i(l.xdut.xfmr.l2)
 let i_primary = i(l.xdut.xfmr.l1)
 let i_degeneration = i(l.xdut.xdegen.l1)
-wrdata ac_{code}.txt {probes}
-destroy all"""
-
-ALTERED_RUN = """* Small signal at code {code} with the degeneration coil at {inductance}
-alterparam code = {code}
-reset
-alter l.xdut.xdegen.l1 = {inductance}
-ac lin 1 {freq} {freq}
-let i_secondary = i(l.xdut.xfmr.l2)
-let i_primary = i(l.xdut.xfmr.l1)
-let i_degeneration = i(l.xdut.xdegen.l1)
-wrdata altered_{code}.txt {probes}
+wrdata {name}_{code}.txt {probes}
 destroy all"""
 
 TONE_RUN = """* Two tones at code {code}, {level:+.0f} dBm each
@@ -115,8 +99,12 @@ def tone_name(code, level):
 
 def small_signal_runs():
     probes = " ".join(modelfit.PROBES)
-    runs = [AC_RUN.format(code=code, freq=F_RF_HZ, probes=probes) for code in CODES]
-    runs += [ALTERED_RUN.format(code=code, freq=F_RF_HZ, probes=probes, inductance=ALTERED_LS) for code in FIT_CODES]
+    runs = [SMALL_SIGNAL_RUN.format(code=code, about="", alter="", name="ac", freq=F_RF_HZ, probes=probes)
+            for code in CODES]
+    runs += [SMALL_SIGNAL_RUN.format(code=code, about=f" with the degeneration coil at {ALTERED_LS}",
+                                     alter=f"\nalter l.xdut.xdegen.l1 = {ALTERED_LS}", name="altered",
+                                     freq=F_RF_HZ, probes=probes)
+             for code in FIT_CODES]
     return runs
 
 
@@ -262,17 +250,10 @@ def main():
     else:
         log(f"no committed parameter set for corner '{corner}', only the fit is compared")
 
-    for name, value in figures:
-        if isinstance(value, float) and not math.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-        print(rfmeas.format_figure(name, value))
+    rfmeas.print_figures(figures)
 
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasurementError, KeyError, OSError) as error:
-        print(f"model: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "model")

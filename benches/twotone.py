@@ -26,12 +26,7 @@ WINDOW_S = (15e-9, 40e-9)     # two beat periods of the 80 MHz spacing
 R_SOURCE = 50.0
 
 DECK = """listune two-tone and compression runs at code {code}
-.include {header}
-.include {netlist}
-.include {root}/design/coils.spice
-.include {root}/design/listune.spice
-.include {root}/benches/logic_levels.inc
-* Gear, because trap stopped at ss_cold on a kit buffer's initial point
+""" + decks.CIRCUIT_INCLUDES + """* Gear, because trap stopped at ss_cold on a kit buffer's initial point
 .options method=gear reltol=1e-4
 
 .param emf_a=0 emf_b=0 freq_a={freq_a} freq_b={freq_b}
@@ -217,8 +212,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rfmeas.MeasurementError as error:
-        print(f"twotone: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "twotone")

@@ -56,3 +56,27 @@ def test_one_failed_deck_among_several_raises_after_all_end(tmp_path):
     with pytest.raises(MeasurementError, match="broken.log"):
         decks.run_decks(str(tmp_path), [("broken", broken), ("divider", DIVIDER)], "test")
     assert float((tmp_path / "divider.txt").read_text().split("=")[1]) == pytest.approx(0.5)
+
+
+def test_bench_main_exits_0_on_success():
+    with pytest.raises(SystemExit) as leaving:
+        decks.bench_main(lambda: 0, "test")
+    assert leaving.value.code == 0
+
+
+def test_bench_main_turns_a_measurement_error_into_exit_1(capsys):
+    def failing():
+        raise MeasurementError("no tone found")
+
+    with pytest.raises(SystemExit) as leaving:
+        decks.bench_main(failing, "test")
+    assert leaving.value.code == 1
+    assert "test: error: no tone found" in capsys.readouterr().err
+
+
+def test_bench_main_lets_a_programming_error_through():
+    def broken():
+        raise ZeroDivisionError("division by zero")
+
+    with pytest.raises(ZeroDivisionError):
+        decks.bench_main(broken, "test")

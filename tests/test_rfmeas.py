@@ -807,3 +807,16 @@ def test_stability_command_fails_on_a_missing_or_short_sweep(tmp_path, monkeypat
     short.write_text("frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2\n"
                      "1e8 0 0 0.5 0 0.5 0 0 0\n1e10 0 0 0.5 0 0.5 0 0 0\n")
     assert rfmeas.main(["stability", str(short)]) == 1
+
+
+def test_print_figures_prints_each_figure(capsys):
+    rfmeas.print_figures([("gain_db", 13.25), ("chosen_code", 14)])
+    assert capsys.readouterr().out == "gain_db = 13.25\nchosen_code = 14\n"
+
+
+def test_print_figures_refuses_a_value_that_is_not_finite_before_printing_any(capsys):
+    with pytest.raises(rfmeas.MeasurementError, match="loss_db"):
+        rfmeas.print_figures([("gain_db", 13.25), ("loss_db", float("nan"))])
+    with pytest.raises(rfmeas.MeasurementError, match="gain_db"):
+        rfmeas.print_figures([("gain_db", float("-inf"))])
+    assert capsys.readouterr().out == ""

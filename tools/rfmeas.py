@@ -484,6 +484,15 @@ def format_figure(name, value):
     return f"{name} = {float(value):.8g}"
 
 
+def print_figures(figures):
+    """Print (name, value) pairs as figures, refusing any value that is not finite before printing one"""
+    for name, value in figures:
+        if isinstance(value, (float, np.floating)) and not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    for name, value in figures:
+        print(format_figure(name, value))
+
+
 def _progress(message):
     print(f"rfmeas: {message}", file=sys.stderr)
 
