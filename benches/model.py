@@ -108,10 +108,9 @@ def small_signal_runs():
     return runs
 
 
-def tone_runs(code):
-    return [TONE_RUN.format(code=code, level=level, emf=modelfit.emf_peak(level), step=STEP_S, stop=STOP_S,
-                            name=tone_name(code, level))
-            for level in LEVELS_DBM]
+def tone_run(code, level):
+    return TONE_RUN.format(code=code, level=level, emf=modelfit.emf_peak(level), step=STEP_S, stop=STOP_S,
+                           name=tone_name(code, level))
 
 
 # Model
@@ -164,14 +163,15 @@ def main():
     passives = modelfit.read_passives(os.path.join(MODEL_DIR, "listune_passives.svh"))
 
     # Run every code in AC and the fit codes again with another Ls in one deck,
-    # and the two tones of each tone code in a deck of its own, side by side.
+    # and each two-tone run (three codes at two levels) in a deck of its own, side by side.
     # The second Ls changes the ratio of v_gs to the gate voltage, which splits the gate
     # current between the gate-source admittance and the shunt to ground.
     def deck(runs):
         return DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                            root=ROOT, vdd=vdd, freq_a=TONES_HZ[0], freq_b=TONES_HZ[1], runs="\n\n".join(runs))
     named = [("model", deck(small_signal_runs()))]
-    named += [(f"model_tone_{code}", deck(tone_runs(code))) for code in TONE_CODES]
+    named += [("model_" + tone_name(code, level), deck([tone_run(code, level)]))
+              for code in TONE_CODES for level in LEVELS_DBM]
     decks.run_decks(folder, named, "model")
 
     # Split the circuit into its blocks at every code
