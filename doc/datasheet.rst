@@ -85,10 +85,7 @@ passives), ss_cold (1.08 V, -40 C, slow passives) and ff_cold (1.32 V,
 -40 C, fast passives). Rows with samples are also judged over four
 fixed-seed mismatch samples at each corner.
 
-The figures come from ``bash .ci/run`` in a clean clone of commit 767f0ca,
-and those of the model, logic and flow rows from the run of commit 68f6bed,
-whose transistor rows gave the same figures. Row im3_slope was added after
-that run and its figures are from the model bench runs of the same code.
+The figures come from ``bash .ci/run`` in a clean clone of commit 1654410.
 In the whole-circuit benches lna_core and tune_gm are simulated from their
 extracted layouts (capacitance only) and the other blocks from their
 schematics, which the table calls "cores extracted". The margin is the
@@ -283,12 +280,12 @@ The sign-off run plants four slips in copies of the project, and each must
 turn a passing check into a failing one.
 
 .. csv-table::
-   :header: Fault, Caught by
+   :header: Fault, Caught by, Figure under the fault (CI run of commit 1654410)
 
-   bias mirror drawn at the minimum length, bias_error
-   lna_core guard ring drawn without its contact row, LVS of lna_core
-   degeneration coil typed as 0.06 nH, model_gain
-   a code that wins on its first decision alone, logic_bench
+   bias mirror drawn at the minimum length, bias_error, 26 to 65 %
+   lna_core guard ring drawn without its contact row, LVS of lna_core, "10 nets in the layout against 9, three NMOS bodies on an untied substrate net"
+   degeneration coil typed as 0.06 nH, model_gain, 1.52 to 2.04 dB
+   a code that wins on its first decision alone, logic_bench, 495 failed checks
 
 Curves
 ------

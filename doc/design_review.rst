@@ -62,7 +62,7 @@ First review
        input, swap moves only at settle and compare swapped.
      - Bench ``detector`` on the real schedule, printing ``droop_mv`` over
        600 ns; the logic testbench checks that swap never moves on an edge
-       that opens a hold. The held difference moves by 0.03 mV over 600 ns at ss_hot (0.05 mV worst, ff_cold), against 0.5 mV. The followers sit ahead of the swap pair, one per hold, because a follower after the swap lost 36 % of the held difference in the detector bench; the follower offset is then outside the two-decision check.
+       that opens a hold. In the CI run of commit 1654410, with swap held, the held difference moved by 0.0011 mV (tt), 0.0030 mV (ss_hot), 0.0003 mV (ss_cold) and 0.0019 mV (ff_cold) over 590 ns, against 0.5 mV; with swap toggling it loses more (``toggle_loss`` in ``signoff/pending``). The followers sit ahead of the swap pair, one per hold, because a follower after the swap lost 36 % of the held difference in the detector bench; the follower offset is then outside the two-decision check.
    * - 6
      - A single kick leaves net charge that drains through R_G, and the same
        tau leaves M1 unsettled for the first codes if rst_n rises early.
@@ -87,8 +87,12 @@ First review
      - degrades the CI time aim
      - Each calibrate run under 4 processor minutes, offset by a trim search
        in one deck, kick codes in one deck.
-     - Processor time of every bench, read from ``report.json``, in the
-       README. One calibrate run takes 118 processor seconds for the transient and 5 s for the sweep at tt, against the plan's 4 minutes; the whole spec check of ``signoff run`` took 632 s of wall time on 8 cores in the CI run.
+     - The wall time of every bench's runs in the CI run of commit 1654410,
+       read from the times of the files in each run folder, in the README's
+       Time section. A calibrate run took 165 to 200 s alone while the
+       benches were designed, under the plan's 4 minutes, and 288 to 365 s
+       with eight runs side by side in that CI run; its spec check took
+       1,566 s and the whole run 28.7 minutes on 8 cores, against 30.
    * - 9
      - The kit's bond pad model for ngspice is empty, so no bench carried pad
        capacitance.

@@ -611,8 +611,19 @@ Planted coil fault counted as no catch
    and a fault whose bench stops is no catch, although model_gain read 1.52
    and 1.77 dB at the other two corners. Fix: the slope check is the row
    im3_slope, so the bench prints every figure and the slope fails as a row.
-   A 10 ps step, tried to halve the bench's time, moved the slopes at tt to
-   2.36 to 2.70 dB/dB, so the step stays 5 ps.
+   In the CI run of commit 1654410 the fault failed model_gain at every
+   corner (1.52 to 2.04 dB). A 10 ps step, tried to halve the bench's time,
+   moved the slopes at tt to 2.36 to 2.70 dB/dB, so the step stays 5 ps.
+
+CI over 30 minutes
+   The CI run of commit 68f6bed took 31.4 minutes on 8 cores. The detector
+   bench (230 s a corner) started last, and the fault check ran the faulted
+   model bench two corners at a time for 339 s. Fix: the model bench runs
+   its decks side by side, the detector bench takes 20 ps steps in its droop
+   run, the offset search bisects in 9 steps instead of 11, and the tests
+   run beside the sign-off. The CI run of commit 1654410 took 28.7 minutes,
+   with the fault check at 152 s, although its calibrate runs each took
+   about a minute longer than in the earlier run on the same machine.
 
 String parameters in Icarus
    Icarus 13 stopped with "Unable to bind variable" when the corner reached

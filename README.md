@@ -37,7 +37,7 @@ python3 -m pip install -r requirements-test.txt && make test
 
 ## Results
 
-The figures below come from `bash .ci/run` in a clean clone of commit 68f6bed (31.4 minutes on 8 cores, verdicts SIGNOFF FAIL for `listune`, SIGNOFF PASS for `lna_core` and `tune_gm`). That run failed on one check: the planted degeneration-coil fault made the model bench stop on its IM3 slope check at two corners, which counts as no catch. The slope check is now the row im3_slope, so the bench prints every figure under the fault. The faulted bench was run again at tt only after that change, not in a whole CI run. The datasheet (`doc/datasheet.rst`) gives every row with its margin. In every whole-circuit bench lna_core and tune_gm are simulated from their extracted layouts (capacitance only) and the other blocks (tune_dac, detector, comparator, bias, the kit buffers) from their schematics, so the sign-off tool labels these rows "on the schematic". The worst value is taken over the four corners and, where the row asks for it, over four seeded mismatch samples at each.
+The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit 1654410 (28.7 minutes on 8 cores; verdicts SIGNOFF OPEN for `listune`, whose only failed rows, beta_phase and dac_error, stand in `signoff/pending`, and SIGNOFF PASS for `lna_core` and `tune_gm`). The commits after it share the logic testbenches' hookup and the benches' deck text and figure printing, and split the model bench into more decks; the decks they write are the same text, and the model and logic benches gave the same figures at tt on them. The datasheet (`doc/datasheet.rst`) gives every row with its margin. In every whole-circuit bench lna_core and tune_gm are simulated from their extracted layouts (capacitance only) and the other blocks (tune_dac, detector, comparator, bias, the kit buffers) from their schematics, so the sign-off tool labels these rows "on the schematic". The worst value is taken over the four corners and, where the row asks for it, over four seeded mismatch samples at each.
 
 | Row | Limit | At tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -65,11 +65,11 @@ The figures below come from `bash .ci/run` in a clean clone of commit 68f6bed (3
 | iip3 | at least -14 dBm | +2.60 dBm | +1.30 dBm | ff_cold | model fitted on cores extracted | met |
 | iip3_stretch | at least -8 dBm | +2.60 dBm | +2.60 dBm | tt | model | met |
 | model_gain | at most 0.7 dB | 0.055 dB | 0.090 dB | ss_hot | model against cores extracted | met |
-| im3_slope (project row) | at most 0.5 dB/dB | 0.12 | 0.17 | ss_hot | cores extracted | met (slopes 2.83 to 3.13 in the model bench runs; added after the CI run) |
+| im3_slope (project row) | at most 0.5 dB/dB | 0.12 | 0.17 | ss_hot | cores extracted | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | 0, 0 | 800 model chips at 4 corners | RTL with the model | met |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 0.966 ns, 0.093 ns | | setup at slow, hold at fast, 5 % derate | routed logic | met |
 
-In that run the bias mirror drawn at minimum length failed bias_error, the lna_core guard ring without its contact row failed LVS, and the code that wins on its first decision alone failed logic_bench (495 failed checks). The degeneration coil typed as 0.06 nH moved model_gain to 1.52 dB (ss_hot) and 1.77 dB (ss_cold) but was not counted, as said above. The logic's own power from the flow's report is 140 uW (slow) to 211 uW (fast), which the power row, measured on the transistors with the logic in d_cosim, leaves out.
+In that run every planted fault was caught: the bias mirror drawn at minimum length failed bias_error (26 to 65 %), the lna_core guard ring without its contact row failed LVS, the code that wins on its first decision alone failed logic_bench (495 failed checks), and the degeneration coil typed as 0.06 nH failed model_gain at every corner (1.52 to 2.04 dB, worst at ff_cold). The logic's own power from the flow's report is 140 uW (slow) to 211 uW (fast), which the power row, measured on the transistors with the logic in d_cosim, leaves out.
 
 ### Calibration at each corner
 
@@ -129,28 +129,30 @@ At ss_cold the deck at code 15 stopped on its operating point (timestep too smal
 
 `make -k -j6 crossings` runs each block's shortest bench at fast and hot at 1.08 V, slow transistors with fast passives, fast transistors with slow passives, hot coils, the M1 gate capacitance at +-12 % and earlier reset releases. `doc/crossings.rst` records the results. Every locked row holds there; the detector margin falls to 4.6 to 4.8 at two crossings, which stands in `signoff/pending`.
 
-### Processor time
+### Time
 
-The processor time of one run of each bench at one corner, from `/usr/bin/time` around `signoff sim` while the benches were designed (one thread each). The last whole CI run took 12,050 processor seconds and 31.4 minutes of wall time on 8 cores, over the 30 minutes aimed at: the spec check took 1,512 s and the fault check 339 s after it, because the faulted model bench ran two corners at a time.
+The CI run of commit 1654410 took 28.7 minutes of wall time on 8 cores and 13,188 processor seconds. The spec check of `listune` took 1,566 s with eight runs side by side, and its fault check 152 s after it: signoff gives each of the three faults two of the eight cores, so the faulted model bench ran two corners at a time, each corner as four ngspice runs side by side. The two drawn cores' configurations ran beside it and ended within the first minute, and so did `make test`. The table gives the wall time of each bench's runs in that CI run, read from the times of the files in each run's folder, with eight runs sharing the machine. A run alone takes less: a calibrate run took 165 to 200 s and a detector run 146 s while the benches were designed. The same machine ran the same calibrate runs in 245 to 294 s in an earlier CI run, so the whole run's time moves by a few minutes with the load of the machine.
 
-| Bench | Runs in a whole sign-off | Processor time of one run |
+| Bench | Runs in a whole sign-off | Wall time of one run in the CI run |
 |---|---|---|
-| calibrate | 20 (4 corners, 16 mismatch samples) | 165 to 200 s |
-| offset | 30 (mismatch at tt) | about 100 s |
-| detector | 4 | 250 to 290 s |
-| kick | 4 | 130 to 145 s |
-| noise | 4 | 34 to 37 s |
-| sparam | 4 | 21 to 23 s |
-| dac | 4 | 22 to 32 s |
-| cosim | 4 | 25 s |
-| bias | 4, and 4 more for the planted fault | 3 to 5 s |
-| core (lna_core) | 4 | about 3 s |
-| tuneloop (tune_gm) | 4 | about 17 s |
-| model | 4, and 4 more for the planted fault | 164 to 193 s |
-| logic | 1, and 1 more for the planted fault | about 6 s |
-| flow | 1 | about 140 s (2 cores, 100 s wall) |
-| twotone (record) | outside CI | about 6 minutes |
-| linearity (record, `make linearity`) | outside CI | 2,468 s at tt |
+| calibrate | 20 (4 corners, 16 mismatch samples) | 288 to 365 s |
+| offset | 30 (mismatch at tt) | 70 to 111 s |
+| kick | 4 | 311 to 341 s (beside the model bench's four decks a corner) |
+| detector | 4 | 136 to 155 s |
+| model | 4, and 4 more for the planted fault | 104 to 124 s (four ngspice runs side by side; seven since commit 4bee1a8) |
+| noise | 4 | 71 to 97 s |
+| sparam | 4 | 33 to 66 s |
+| cosim | 4 | 32 to 37 s |
+| dac | 4 | 23 to 31 s |
+| bias | 4, and 4 more for the planted fault | 2 to 4 s |
+| core (lna_core) | 4 | under 5 s |
+| tuneloop (tune_gm) | 4 | under 41 s for all four |
+| logic | 1, and 1 more for the planted fault | 4 s |
+| flow | 1 | 122 s (2 cores) |
+| twotone (record) | outside CI | about 6 processor minutes a corner, alone |
+| linearity (record, `make linearity`) | outside CI | 2,468 processor seconds at tt, alone |
+
+Three choices keep the run short without changing what a bench reads. The offset search bisects in 9 steps, which leave a bracket of 39 uV, 3 % of the offset sigma. The detector bench holds its 5 ps step only while the holds track, and reads the droop over 590 ns at 20 ps steps (0.0011 mV at tt against 0.0010 mV at 5 ps). The model bench runs its small-signal deck and its six two-tone runs side by side (at tt alone: 45 s of wall time for 240 processor seconds).
 
 ## Pins
 
@@ -176,7 +178,7 @@ The analog top level is `design/listune.spice` (subcircuit `listune`) and the lo
 | `design/listune.spice` | the analog top level |
 | `layout/` | the Magic scripts of lna_core and tune_gm, their shared drawing procedures, the EXTBlock step and the snapshot script |
 | `rtl/` | the calibration state machine and its d_cosim wrapper |
-| `benches/` | ngspice decks, the calibration run, the two-tone record and the included code levels |
+| `benches/` | ngspice decks and the ngspice scripts they source for the detector and offset readings, the Python benches (calibration, model, two-tone and linearity records, logic) with their shared deck runner, the logic benches with their shared hookup of the calibration logic, and the included code levels |
 | `tools/rfmeas.py` | measurements of the benches (K, Delta, noise figure, beta, tone, ring ratio) |
 | `tests/` | the logic testbench, the measurement tests and the planted faults |
 | `signoff/` | the three sign-off configurations, the locked limits and the pending list |
