@@ -131,7 +131,7 @@ At ss_cold the deck at code 15 stopped on its operating point (timestep too smal
 
 ### Time
 
-The CI run of commit 1654410 took 28.7 minutes of wall time on 8 cores and 13,188 processor seconds. The spec check of `listune` took 1,566 s with eight runs side by side, and its fault check 152 s after it: signoff gives each of the three faults two of the eight cores, so the faulted model bench ran two corners at a time, each corner as four ngspice runs side by side. The two drawn cores' configurations ran beside it and ended within the first minute, and so did `make test`. The table gives the wall time of each bench's runs in that CI run, read from the times of the files in each run's folder, with eight runs sharing the machine. A run alone takes less: a calibrate run took 165 to 200 s and a detector run 146 s while the benches were designed. The same machine ran the same calibrate runs in 245 to 294 s in an earlier CI run, so the whole run's time moves by a few minutes with the load of the machine. The CI run of commit c2f1412 also took 28.7 minutes: its calibrate runs took 292 to 377 s and its spec check 1,601 s, and its fault check took 116 s with the model bench as seven decks a corner.
+The CI run of commit 1654410 took 28.7 minutes of wall time on 8 cores and 13,188 processor seconds. The spec check of `listune` took 1,566 s with eight runs side by side, and its fault check 152 s after it: signoff gives each of the three faults two of the eight cores, so the faulted model bench ran two corners at a time, each corner as four ngspice runs side by side. The two drawn cores' configurations ran beside it and ended within the first minute, and so did `make test`. The table gives the wall time of each bench's runs in that CI run, read from the times of the files in each run's folder, with eight runs sharing the machine. A run alone takes less: a calibrate run took 165 to 200 s and a detector run 146 s while the benches were designed. The same machine ran the same calibrate runs in 245 to 294 s in an earlier CI run, so the whole run's time moves by a few minutes with the load of the machine. The CI run of commit c2f1412 also took 28.7 minutes: its calibrate runs took 292 to 431 s and its spec check 1,601 s, and its fault check took 116 s with the model bench as seven decks a corner.
 
 | Bench | Runs in a whole sign-off | Wall time of one run in the CI run |
 |---|---|---|
