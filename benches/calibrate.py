@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole-circuit calibration run"""
 
-import math
 import os
 import re
 import sys

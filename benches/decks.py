@@ -29,14 +29,7 @@ def write_deck(folder, name, text):
 
 def run_deck(folder, name, text, bench):
     """Write a deck into folder, run it in batch and refuse any failed run"""
-    path = write_deck(folder, name, text)
-    print(f"{bench}: running {path}", file=sys.stderr, flush=True)
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited {result.returncode}, see {log_path}")
-    return log_path
+    return run_decks(folder, [(name, text)], bench)[0]
 
 
 def run_decks(folder, named_texts, bench):

@@ -2,7 +2,6 @@
 """Two-tone linearity record over every code"""
 
 import argparse
-import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor

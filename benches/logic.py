@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from rfmeas import format_figure  # noqa: E402
+from rfmeas import print_figures  # noqa: E402
 
 NUMBER = r"[+-]?\d+(?:\.\d+)?"
 MAX_SHOWN = 20
@@ -134,11 +134,8 @@ def main():
         report(f"error: {error}")
         return 1
 
-    print(format_figure("failures", bench["failed"] + reset["failed"]))
-    print(format_figure("reset_unknowns", reset["unknowns"]))
-    print(format_figure("chips", bench["chips"]))
-    print(format_figure("search_loss_db", bench["loss"]))
-    print(format_figure("done_ns", bench["done"]))
+    print_figures([("failures", bench["failed"] + reset["failed"]), ("reset_unknowns", reset["unknowns"]),
+                   ("chips", bench["chips"]), ("search_loss_db", bench["loss"]), ("done_ns", bench["done"])])
     return 0
 
 

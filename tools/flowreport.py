@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from rfmeas import format_figure
+from rfmeas import print_figures
 
 DESIGN_PATH = Path("ihp-sg13g2") / "cal_fsm" / "base"
 CORNERS = ("slow", "fast")
@@ -104,10 +104,8 @@ def main():
         print(f"flowreport: {corner} {check} slack {value:.4f} ns", file=sys.stderr)
     for corner, value in sorted(totals.items()):
         print(f"flowreport: {corner} power {value:.1f} uW", file=sys.stderr)
-    print(format_figure("route_violations", violations))
-    print(format_figure("setup_slack_ns", setup))
-    print(format_figure("hold_slack_ns", hold))
-    print(format_figure("power_uw", power))
+    print_figures([("route_violations", violations), ("setup_slack_ns", setup), ("hold_slack_ns", hold),
+                   ("power_uw", power)])
     return 0
 
 
