@@ -37,7 +37,7 @@ python3 -m pip install -r requirements-test.txt && make test
 
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit 1654410 (28.7 minutes on 8 cores; verdicts SIGNOFF OPEN for `listune`, whose only failed rows, beta_phase and dac_error, stand in `signoff/pending`, and SIGNOFF PASS for `lna_core` and `tune_gm`). The CI run of commit c2f1412, which adds the shared hookup of the logic testbenches, the shared deck text and figure printing of the Python benches and the model bench split into seven decks, gave the same figures and verdicts in 28.7 minutes. The datasheet (`doc/datasheet.rst`) gives every row with its margin. In every whole-circuit bench lna_core and tune_gm are simulated from their extracted layouts (capacitance only) and the other blocks (tune_dac, detector, comparator, bias, the kit buffers) from their schematics, so the sign-off tool labels these rows "on the schematic". The worst value is taken over the four corners and, where the row asks for it, over four seeded mismatch samples at each.
+The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit 1654410 (28.7 minutes on 8 cores; verdicts SIGNOFF OPEN for `listune`, whose only failed rows, beta_phase and dac_error, stand in `signoff/pending`, and SIGNOFF PASS for `lna_core` and `tune_gm`). The CI run of commit c2f1412, which adds the shared hookup of the logic testbenches, the shared deck text and figure printing of the Python benches and the model bench split into seven decks, gave the same figures and verdicts in 28.7 minutes, and so did the CI run of commit d12bd52, which runs a single deck through the side-by-side runner and prints the logic and flow figures through the shared printer, in 26.6 minutes. The datasheet (`doc/datasheet.rst`) gives every row with its margin. In every whole-circuit bench lna_core and tune_gm are simulated from their extracted layouts (capacitance only) and the other blocks (tune_dac, detector, comparator, bias, the kit buffers) from their schematics, so the sign-off tool labels these rows "on the schematic". The worst value is taken over the four corners and, where the row asks for it, over four seeded mismatch samples at each.
 
 | Row | Limit | At tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
