@@ -111,8 +111,8 @@ C {lab_pin.sym} 1380 580 0 0 {name=l58 lab=vss}
 T {L = 0.5 um to 1 um, so the mirrors hold at 4 uA} 200 640 0 0 0.2 0.2 {}
 
 T {vtune_p filter} 200 700 0 0 0.25 0.25 {}
-T {40 kohm into 0.1 pF, shorted while fast is high} 200 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 240 820 0 0 {name=R5 w=0.5e-6 l=12.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {4.2 kohm into 0.1 pF settles in 20 ns even where the switch stays off (1.08 V, -40 C)} 200 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 240 820 0 0 {name=R5 w=0.5e-6 l=1.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 790 0 0 {name=l59 lab=vtune_p}
 C {lab_pin.sym} 240 850 0 0 {name=l60 lab=gate_p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 820 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -125,8 +125,8 @@ C {lab_pin.sym} 560 790 0 0 {name=l65 lab=gate_p}
 C {lab_pin.sym} 560 850 0 0 {name=l66 lab=vss}
 
 T {vtune_n filter} 720 700 0 0 0.25 0.25 {}
-T {40 kohm, shorted while fast is high} 720 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 760 820 0 0 {name=R7 w=0.5e-6 l=12.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {4.2 kohm, so C6 and the M8 gate settle in 20 ns without the switch} 720 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 760 820 0 0 {name=R7 w=0.5e-6 l=1.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 790 0 0 {name=l67 lab=vtune_n}
 C {lab_pin.sym} 760 850 0 0 {name=l68 lab=gate_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 820 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -211,12 +211,13 @@ place rppd rq $x_rq $y_rq w 0.5 l 7.6 bar 0 guard 0
 set x_rs 14.0
 set y_rs [expr {$track_sst - 8.17}]
 place rppd rs $x_rs $y_rs w 0.5 l 7.5 bar 0 guard 0
+set filter_l 1.2
 set x_r5 20.0
 set y_r5 [expr {$track_vtune_p - 0.19}]
-place rhigh r5 $x_r5 $y_r5 w 0.5 l 12.2 bar 0 guard 0
+place rhigh r5 $x_r5 $y_r5 w 0.5 l $filter_l bar 0 guard 0
 set x_r7 22.0
 set y_r7 [expr {$track_vtune_n - 0.19}]
-place rhigh r7 $x_r7 $y_r7 w 0.5 l 12.2 bar 0 guard 0
+place rhigh r7 $x_r7 $y_r7 w 0.5 l $filter_l bar 0 guard 0
 
 # Widen the Metal2 pads of the narrow resistors to the area rule
 proc pads {x0 y0 l} {
@@ -225,8 +226,8 @@ proc pads {x0 y0 l} {
 }
 pads $x_rq $y_rq 7.6
 pads $x_rs $y_rs 7.5
-pads $x_r5 $y_r5 12.2
-pads $x_r7 $y_r7 12.2
+pads $x_r5 $y_r5 $filter_l
+pads $x_r7 $y_r7 $filter_l
 
 # Place the capacitors
 # The kit's MIM generator stops at 30 um a side, so CP and CN raise its wmax and lmax.
@@ -450,13 +451,19 @@ track 7.6 [expr {$x_r7 + 0.6}] $track_gate_n
 
 # Filter resistors R5 and R7 and the C4 tap
 foreach {x0 y0 low} [list $x_r5 $y_r5 $track_gate_p_low $x_r7 $y_r7 $track_gate_n] {
+    set top [expr {$y0 + $filter_l + 0.53}]
     rect via2 [expr {$x0 + 0.15}] [expr {$y0 + 0.05}] [expr {$x0 + 0.35}] [expr {$y0 + 0.33}]
-    rect via2 [expr {$x0 + 0.15}] [expr {$y0 + 12.73}] [expr {$x0 + 0.35}] [expr {$y0 + 13.01}]
-    rect metal3 [expr {$x0 + 0.05}] [expr {$y0 + 12.68}] [expr {$x0 + 0.45}] [expr {$y0 + 13.06}]
-    rect via3 [expr {$x0 + 0.05}] [expr {$y0 + 12.73}] [expr {$x0 + 0.45}] [expr {$y0 + 13.01}]
+    rect via2 [expr {$x0 + 0.15}] $top [expr {$x0 + 0.35}] [expr {$top + 0.28}]
+    rect metal3 [expr {$x0 + 0.05}] [expr {$top - 0.05}] [expr {$x0 + 0.45}] [expr {$top + 0.33}]
+    rect via3 [expr {$x0 + 0.05}] $top [expr {$x0 + 0.45}] [expr {$top + 0.28}]
     column $x0 [expr {$x0 + 0.5}] $low $low
-    rect metal4 $x0 $low [expr {$x0 + 0.5}] [expr {$y0 + 13.06}]
+    rect metal4 $x0 $low [expr {$x0 + 0.5}] [expr {$top + 0.33}]
 }
+
+# Carry gate_p up the R5 column to the C4 strap
+# The strap runs 12.7 um above the resistor's foot, clear of the short body.
+rect metal4 $x_r5 [expr {$y_r5 + $filter_l + 0.86}] [expr {$x_r5 + 0.5}] [expr {$y_r5 + 13.06}]
+rect via3 [expr {$x_r5 + 0.05}] [expr {$y_r5 + 12.73}] [expr {$x_r5 + 0.45}] [expr {$y_r5 + 13.01}]
 rect metal3 $x_r5 [expr {$y_r5 + 12.68}] 26.5 [expr {$y_r5 + 13.06}]
 stack 24.5 0.8 26.5 2.8 3 6
 rect metal6 24.5 -1.5 26.5 2.8
