@@ -20,28 +20,29 @@ C {lab_pin.sym} 220 -900 0 0 {name=p10 lab=ib}
 C {lab_pin.sym} 260 -870 0 1 {name=p11 lab=vss}
 C {lab_pin.sym} 260 -900 0 1 {name=p12 lab=vss}
 T {reference diode, 50 uA} 180 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -900 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -900 0 0 {name=M2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -930 0 1 {name=p13 lab=pb}
 C {lab_pin.sym} 420 -900 0 0 {name=p14 lab=ib}
 C {lab_pin.sym} 460 -870 0 1 {name=p15 lab=vss}
 C {lab_pin.sym} 460 -900 0 1 {name=p16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -1000 0 0 {name=M3 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -1000 0 0 {name=M3 l=4u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -1030 0 1 {name=p17 lab=vdd}
 C {lab_pin.sym} 620 -1000 0 0 {name=p18 lab=pb}
 C {lab_pin.sym} 660 -970 0 1 {name=p19 lab=pb}
 C {lab_pin.sym} 660 -1000 0 1 {name=p20 lab=vdd}
-T {20 uA PMOS reference} 580 -1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -1000 0 0 {name=M4 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 uA PMOS reference, same L as the loads} 580 -1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -1000 0 0 {name=M4 l=4u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -1030 0 1 {name=p21 lab=vdd}
 C {lab_pin.sym} 820 -1000 0 0 {name=p22 lab=pb}
 C {lab_pin.sym} 860 -970 0 1 {name=p23 lab=sa}
 C {lab_pin.sym} 860 -1000 0 1 {name=p24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -1000 0 0 {name=M5 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -1000 0 0 {name=M5 l=4u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -1030 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 1020 -1000 0 0 {name=p26 lab=pb}
 C {lab_pin.sym} 1060 -970 0 1 {name=p27 lab=sb}
 C {lab_pin.sym} 1060 -1000 0 1 {name=p28 lab=vdd}
-T {40 uA follower loads, 128 um2 each, low Vdsat for the ss_cold headroom} 780 -1070 0 0 0.2 0.2 {}
+T {40 uA follower loads. 512 um2 keeps their current mismatch near 0.1 mV
+at the followers, and W/L of 32 keeps Vdsat low for the top of the held range.} 780 -1070 0 0 0.2 0.2 {}
 T {Hold followers} 1300 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -900 0 0 {name=M6 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 -930 0 1 {name=p29 lab=sa}
@@ -53,10 +54,14 @@ C {lab_pin.sym} 1560 -930 0 1 {name=p33 lab=sb}
 C {lab_pin.sym} 1520 -900 0 0 {name=p34 lab=inn}
 C {lab_pin.sym} 1560 -870 0 1 {name=p35 lab=vss}
 C {lab_pin.sym} 1560 -900 0 1 {name=p36 lab=sb}
-T {40 um2 each, bulk at source in its own well, so the gate sees Cgs
-only through the follower loss. They sit after the swap, so their offset is
-inside the two-decision check. W/L of 160 keeps them near weak inversion:
-at W/L of 10 the gm was 0.15 mS and the output took 3 ns to settle.} 1280 -840 0 0 0.2 0.2 {}
+T {40 um2 each. The kit gives 2.2 mV um a device for the sg13_lv PMOS
+threshold (sg13g2_lv_pmos_delvto_mm), so the two followers add 0.49 mV sigma,
+and the 2 nm length spread (dl_mm) up to 0.35 mV more. They cannot grow: the
+input node carries 45 to 48 fF with the swap switches, and every toggle shares
+it with the 2 pF holds. A longer L cut the sigma a little but slowed the
+output and raised the toggle above 0.1 mV at ff_cold. Bulk at source, so
+the gate sees Cgs only through the follower loss. W/L of 160 keeps them near
+weak inversion: at W/L of 10 the output took 3 ns to settle.} 1280 -840 0 0 0.2 0.2 {}
 T {Input swap} 200 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -640 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -670 0 1 {name=p37 lab=vdd}
@@ -122,30 +127,36 @@ C {lab_pin.sym} 260 -250 0 1 {name=p81 lab=clkb}
 C {lab_pin.sym} 220 -220 0 0 {name=p82 lab=clk}
 C {lab_pin.sym} 260 -190 0 1 {name=p83 lab=vss}
 C {lab_pin.sym} 260 -220 0 1 {name=p84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=M20 l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -200 0 0 {name=M20 l=1u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -230 0 1 {name=p85 lab=ptail}
 C {lab_pin.sym} 420 -200 0 0 {name=p86 lab=ib}
 C {lab_pin.sym} 460 -170 0 1 {name=p87 lab=vss}
 C {lab_pin.sym} 460 -200 0 1 {name=p88 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -300 0 0 {name=M21 l=1u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -330 0 1 {name=p89 lab=pnc}
+C {lab_pin.sym} 660 -330 0 1 {name=p89 lab=pn}
 C {lab_pin.sym} 620 -300 0 0 {name=p90 lab=sa}
 C {lab_pin.sym} 660 -270 0 1 {name=p91 lab=ptail}
 C {lab_pin.sym} 660 -300 0 1 {name=p92 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -300 0 0 {name=M22 l=1u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -330 0 1 {name=p93 lab=ppc}
+C {lab_pin.sym} 860 -330 0 1 {name=p93 lab=pp}
 C {lab_pin.sym} 820 -300 0 0 {name=p94 lab=sb}
 C {lab_pin.sym} 860 -270 0 1 {name=p95 lab=ptail}
 C {lab_pin.sym} 860 -300 0 1 {name=p96 lab=vss}
-T {128 um2 pair for 0.5 mV offset, 60 uA tail. W/L of 128 keeps it
-near weak inversion, where the 0.3 V drop gives the most gain.} 580 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 -420 0 0 {name=R1 w=2e-6 l=77.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {128 um2 pair, 90 uA tail. The kit gives 3.9 mV um a device for the
+sg13_lv NMOS threshold (sg13g2_lv_nmos_delvto_mm), so 0.34 mV a device and
+0.49 mV for the pair. A larger pair loads the followers and leaves more of
+the previous held difference at the strobe. W/L of 128 keeps it near weak
+inversion, where the 0.3 V drop gives the most gain. No cascodes: with their
+gate at vdd the pair ran in triode above a held level of 0.3 V at ss_cold.} 580 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 -420 0 0 {name=R1 w=2e-6 l=51.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -450 0 0 {name=p97 lab=vdd}
 C {lab_pin.sym} 640 -390 0 0 {name=p98 lab=pn}
-C {sg13g2_pr/rppd.sym} 840 -420 0 0 {name=R2 w=2e-6 l=77.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 -420 0 0 {name=R2 w=2e-6 l=51.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -450 0 0 {name=p99 lab=vdd}
 C {lab_pin.sym} 840 -390 0 0 {name=p100 lab=pp}
-T {10 kOhm loads, 0.3 V drop, wide for matching} 700 -460 0 0 0.2 0.2 {}
+T {6.7 kOhm loads, 0.3 V drop, wide for matching. The low resistance
+sets the pole at pn and pp, which decides how much of the previous
+held difference is left at the strobe.} 700 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 0 {name=M23 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -230 0 1 {name=p101 lab=ptail2}
 C {lab_pin.sym} 1020 -200 0 0 {name=p102 lab=ib}
@@ -303,22 +314,11 @@ C {lab_pin.sym} 640 590 0 0 {name=p210 lab=vss}
 T {each an estimated wire load} 200 620 0 0 0.2 0.2 {}
 T {swap inverter} 180 -460 0 0 0.2 0.2 {}
 T {clock inverter, drives tail and resets} 180 -160 0 0 0.2 0.2 {}
-T {60 uA and 40 uA tails mirrored from ib} 380 -140 0 0 0.2 0.2 {}
+T {90 uA and 40 uA tails mirrored from ib} 380 -140 0 0 0.2 0.2 {}
 T {16 um2 near weak inversion: its offset is divided by the first stage gain} 1180 -210 0 0 0.2 0.2 {}
 T {strong tail, fast decision} 180 160 0 0 0.2 0.2 {}
 T {minimum-size output resets} 1580 185 0 0 0.2 0.2 {}
 T {NOR latch, series PMOS four times the NMOS width} 1040 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -300 0 0 {name=M47 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 -330 0 1 {name=p217 lab=pn}
-C {lab_pin.sym} 2020 -300 0 0 {name=p218 lab=vdd}
-C {lab_pin.sym} 2060 -270 0 1 {name=p219 lab=pnc}
-C {lab_pin.sym} 2060 -300 0 1 {name=p220 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -300 0 0 {name=M48 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 -330 0 1 {name=p221 lab=pp}
-C {lab_pin.sym} 2220 -300 0 0 {name=p222 lab=vdd}
-C {lab_pin.sym} 2260 -270 0 1 {name=p223 lab=ppc}
-C {lab_pin.sym} 2260 -300 0 1 {name=p224 lab=vss}
-T {cascodes, gate at vdd, keep the pair drain capacitance and Miller off pn and pp} 1980 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 100 0 0 {name=M49 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 70 0 1 {name=p225 lab=vdd}
 C {lab_pin.sym} 2020 100 0 0 {name=p226 lab=clkb}

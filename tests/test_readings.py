@@ -148,14 +148,18 @@ def test_toggle_short_run_fails(tmp_path):
     assert "step_mv" not in figures
 
 
-# A comparator with a known offset in each swap state: dec is high when
-# the difference routed to its inputs exceeds that state's offset
+# A comparator with a known offset in each swap state, which may depend on
+# the held level: dec is high when the difference routed to its inputs
+# exceeds that state's offset. The search sets va, vb and swap with alter.
 OFFSET = """offset search on an ideal comparator
-.param vcm=0.3 prior=0 test=0 swapped=0 toggle=100n
+.param vlow=0.15 vhigh=0.45 vdd=1.2
+.csparam vlow={vlow}
+.csparam vhigh={vhigh}
+.csparam vnominal={vdd}
 vsup vdd 0 1.2
-vva va 0 pwl(0 {vcm + prior} 15.5n {vcm + prior} 15.6n {vcm + test})
-vvb vb 0 {vcm}
-vsw swap 0 {swapped*1.2}
+vva va 0 pwl(0 0.15 5.5n 0.15 5.6n 0.15)
+vvb vb 0 0.15
+vsw swap 0 pulse(0 0 0 100p 100p 1u 2u)
 bdec dec 0 v = (v(swap) > 0.6 ? (v(vb) - v(va) > {offset1}) : (v(va) - v(vb) > {offset0})) ? 1.2 : 0
 .control
 source {benches}/offset_search.ngs
@@ -169,20 +173,51 @@ def offset_deck(offset0, offset1):
             .replace("{benches}", str(BENCHES)))
 
 
+def level(low, high):
+    """An offset that is low at the 0.15 V level and high at the 0.45 V level"""
+    return f"(v(vb) < 0.3 ? {low} : {high})"
+
+
 def test_offset_known_value(tmp_path):
     code, figures, log = run_deck(tmp_path, offset_deck("1.2m", "1.2m"))
     assert code == 0, log
     assert figures["offset_mv"] == pytest.approx(1.2, abs=0.02)
+    assert figures["error_mv"] == pytest.approx(1.2, abs=0.02)
+    assert figures["bias_mv"] == pytest.approx(1.2, abs=0.02)
+    assert figures["error_low_mv"] == pytest.approx(1.2, abs=0.02)
+    assert figures["error_high_mv"] == pytest.approx(1.2, abs=0.02)
 
 
 def test_offset_worst_of_both_swap_states(tmp_path):
-    code, figures, log = run_deck(tmp_path, offset_deck("1.2m", "0.5m"))
+    code, figures, log = run_deck(tmp_path, offset_deck("0.6m", "0.25m"))
     assert code == 0, log
-    assert figures["offset_mv"] == pytest.approx(1.2, abs=0.02)
+    assert figures["offset_mv"] == pytest.approx(0.6, abs=0.02)
 
-    code, figures, log = run_deck(tmp_path, offset_deck("0.5m", "-1.2m"))
+    code, figures, log = run_deck(tmp_path, offset_deck("0.25m", "-0.6m"))
     assert code == 0, log
-    assert figures["offset_mv"] == pytest.approx(-1.2, abs=0.02)
+    assert figures["offset_mv"] == pytest.approx(-0.6, abs=0.02)
+    assert figures["bias_mv"] == pytest.approx(0.6, abs=0.02)
+
+
+def test_offset_worst_of_both_levels(tmp_path):
+    code, figures, log = run_deck(tmp_path, offset_deck(level("0.3m", "-0.9m"), "0.1m"))
+    assert code == 0, log
+    assert figures["error_low_mv"] == pytest.approx(0.3, abs=0.02)
+    assert figures["error_high_mv"] == pytest.approx(-0.9, abs=0.02)
+    assert figures["error_mv"] == pytest.approx(-0.9, abs=0.02)
+
+    code, figures, log = run_deck(tmp_path, offset_deck(level("0.9m", "-0.3m"), "0.1m"))
+    assert code == 0, log
+    assert figures["error_low_mv"] == pytest.approx(0.9, abs=0.02)
+    assert figures["error_high_mv"] == pytest.approx(-0.3, abs=0.02)
+    assert figures["error_mv"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_offset_outside_the_narrow_bracket_is_searched_again(tmp_path):
+    code, figures, log = run_deck(tmp_path, offset_deck("0.2m", "6m"))
+    assert code == 0, log
+    assert "searched again" in log
+    assert figures["offset_mv"] == pytest.approx(6.0, abs=0.02)
 
 
 def test_offset_out_of_range_fails(tmp_path):
