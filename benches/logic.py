@@ -18,6 +18,8 @@ MAX_SHOWN = 20
 FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\d+[a-z]s\)$")
 
 BENCH_LINES = [
+    ("model", re.compile(rf"^model: corner \w+ detector settles to 1 % in {NUMBER} ns, ripple {NUMBER} mV, "
+                         rf"vtune {NUMBER} ns fast and {NUMBER} ns slow$")),
     ("progress", re.compile(r"^corner \w+: \d+ of \d+ chips$")),
     ("fail", re.compile(r"^FAIL \w+ chip \d+: .+$")),
     ("corner", re.compile(rf"^corner \w+: \d+ chips, \d+ checks, \d+ failed, worst loss {NUMBER} dB, "
@@ -126,7 +128,7 @@ def main():
                 shown += 1
                 if shown <= MAX_SHOWN:
                     report(line)
-            elif line.startswith(("corner", "summary", "reset")) and " of " not in line:
+            elif line.startswith(("model", "corner", "summary", "reset")) and " of " not in line:
                 report(line)
         bench = parse_bench(bench_log)
         reset = parse_reset(reset_log)

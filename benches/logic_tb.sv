@@ -38,13 +38,16 @@ module logic_lane #(
     parameter int    CHIPS          = 200,
     parameter int    SWEEP_CHIPS    = 2,
     parameter real   SLOPE_V_PER_DB = 22.5e-3,
-    parameter real   RIPPLE_V       = 0.3e-3
+    parameter real   RIPPLE_V       = 0.2e-3,
+    parameter real   SETTLE_NS      = 12.0,
+    parameter real   VTUNE_FAST_NS  = 3.2,
+    parameter real   VTUNE_SLOW_NS  = 3.4
 ) (
     input logic clk
 );
 
-    // Comparator offset sigma, comparator_offset row at tt (30 samples)
-    localparam real OFFSET_SIGMA_V = 1.33e-3;
+    // Comparator error sigma, offset bench over 30 samples, worst corner
+    localparam real OFFSET_SIGMA_V = 1.15e-3;
 
     // Latch memory: a prior decision 3 mV to either side moved the threshold
     // by 0.25 mV at most in the offset bench (design review, finding 17)
@@ -62,6 +65,31 @@ module logic_lane #(
     localparam int  PARKED_CYCLES = 8;
 
     localparam int  SWEEP_PHASES = 25;
+
+    // Calibration sequence: two synchroniser edges, then four 10 ns cycles a code
+    localparam int  SYNC_EDGES   = 2;
+    localparam int  CODE_CYCLES  = 4;
+    localparam real PERIOD_NS    = 10.0;
+
+    // Analog time step, offset by half a step so that no update meets a clock edge
+    localparam real STEP_NS      = 0.5;
+    localparam int  CYCLE_STEPS  = $rtoi(PERIOD_NS / STEP_NS + 0.5);
+    localparam int  CODE_STEPS   = CODE_CYCLES * CYCLE_STEPS;
+    localparam int  FAST_STEPS   = CYCLE_STEPS;
+    localparam int  HOLD_STEP    = 2 * CYCLE_STEPS - 1;
+    localparam int  SETTLE_STROBE_STEP = CYCLE_STEPS / 2 - 1;
+    localparam int  SAMPLE_STROBE_STEP = CYCLE_STEPS + CYCLE_STEPS / 2 - 1;
+    localparam real HELD_TOLERANCE_V = 1e-6;
+
+    // First-order settling of vtune and of the detector, as a factor for each step
+    // The detector's settle time is to 1 %, which takes 4.6 time constants.
+    localparam real DETECTOR_TAU_NS = SETTLE_NS / $ln(100.0);
+    localparam real KEEP_DETECTOR   = $exp(-STEP_NS / DETECTOR_TAU_NS);
+    localparam real KEEP_VTUNE_FAST = $exp(-STEP_NS / VTUNE_FAST_NS);
+    localparam real KEEP_VTUNE_SLOW = $exp(-STEP_NS / VTUNE_SLOW_NS);
+
+    initial $display("model: corner %s detector settles to 1 %% in %0.1f ns, ripple %0.3f mV, vtune %0.1f ns fast and %0.1f ns slow",
+                     CORNER, SETTLE_NS, RIPPLE_V * 1e3, VTUNE_FAST_NS, VTUNE_SLOW_NS);
 
     int  chips_run   = 0;
     int  checks      = 0;
@@ -94,22 +122,45 @@ module logic_lane #(
     corner_model #(.CORNER(CORNER)) probe (.code(probe_code), .detune(detune), .gain_db(probe_gain));
 
     // Held voltage falls as the tone grows
-    function automatic real held_level(input real gain, input real ripple_v);
-        return DETECTOR_TOP_V - SLOPE_V_PER_DB * gain + ripple_v;
+    function automatic real held_level(input real gain);
+        return DETECTOR_TOP_V - SLOPE_V_PER_DB * gain;
     endfunction
 
-    // Detector output and the two holds, each tracking while its sample is high
-    real detector_v = 0.0;
-    real hold_a = 0.0;
-    real hold_b = 0.0;
+    // Advance vtune and the detector by one step
+    // vtune moves the gain toward the applied code's, fast while fast is high,
+    // and the detector follows the gain that vtune has reached.
+    task automatic advance(inout real reached_gain, inout real detector, input real code_gain, input bit fast_on);
+        real target;
+        reached_gain = code_gain + (reached_gain - code_gain) * (fast_on ? KEEP_VTUNE_FAST : KEEP_VTUNE_SLOW);
+        target       = held_level(reached_gain);
+        detector     = target + (detector - target) * KEEP_DETECTOR;
+    endtask
 
-    event chip_drawn;
+    // Detector output with the ripple of the applied code, and the two holds
+    // Each hold tracks while its sample is high and keeps the last value it saw.
+    real reached_gain = 0.0;
+    real detector_raw = 0.0;
+    real detector_v   = 0.0;
+    real hold_a       = 0.0;
+    real hold_b       = 0.0;
 
-    always @(gain_db, code, chip_drawn)
-        if ((^code) !== 1'bx) detector_v = held_level(gain_db, ripple[code]);
+    initial begin
+        #(STEP_NS / 2.0);
+        forever begin
+            if ((^code) !== 1'bx) begin
+                advance(reached_gain, detector_raw, gain_db, fast === 1'b1);
+                detector_v = detector_raw + ripple[code];
+            end
+            #(STEP_NS);
+        end
+    end
 
     always @(sample_a, detector_v) if (sample_a === 1'b1) hold_a = detector_v;
     always @(sample_b, detector_v) if (sample_b === 1'b1) hold_b = detector_v;
+
+    function automatic real abs_difference(input real a, input real b);
+        return a > b ? a - b : b - a;
+    endfunction
 
     // Latch decision with the chip's offset and memory
     function automatic bit decide(input real margin, input bit last);
@@ -128,29 +179,52 @@ module logic_lane #(
         dec <= #1.0 latch_state;
     end
 
-    // Reference search on the same held levels
-    // The strobes of settle and sample see the inputs of the first decision,
-    // so only the two decisions of each code move the latch state.
-    function automatic int reference_code();
-        real best_v, new_v;
-        bit  state, d1, d2;
-        int  best;
+    // Expected search, from the calibration sequence
+    // The same vtune, detector and latch models run along the schedule of the
+    // sequence rather than along the logic's outputs. Code 0 goes to hold A,
+    // and both holds carry the settled level of code 0 when the search starts.
+    int  expected_code;
+    bit  expected_new_in_a [16];
+    real expected_new_v [16];
+    real expected_best_v [16];
 
-        state  = decide(offset, 1'b0);
-        best   = 0;
-        best_v = held_level(gain_table[0], ripple[0]);
+    task automatic expect_search();
+        real gain, detector, new_v, best_v;
+        bit  state, best_in_a, first_says_new, second_says_new;
+
+        gain      = gain_table[0];
+        detector  = held_level(gain);
+        best_v    = detector + ripple[0];
+        best_in_a = 1'b0;
+        state     = decide(offset, 1'b0);
+        expected_code = 0;
+
         for (int k = 0; k < 16; k++) begin
-            new_v = held_level(gain_table[k], ripple[k]);
-            d1    = decide(best_v - new_v + offset, state);
-            d2    = decide(new_v - best_v + offset, d1);
-            state = d2;
-            if (k == 0 || (d1 && !d2)) begin
-                best   = k;
-                best_v = new_v;
+            expected_new_in_a[k] = !best_in_a;
+
+            // Settle and sample: the new hold tracks, and swap routes (new, best)
+            for (int step = 0; step < CODE_STEPS; step++) begin
+                advance(gain, detector, gain_table[k], step < FAST_STEPS);
+                if (step <= HOLD_STEP) new_v = detector + ripple[k];
+                if (step == SETTLE_STROBE_STEP || step == SAMPLE_STROBE_STEP)
+                    state = decide(best_v - new_v + offset, state);
+            end
+            expected_new_v[k]  = new_v;
+            expected_best_v[k] = best_v;
+
+            // Compare routes (new, best), compare swapped (best, new)
+            state           = decide(best_v - new_v + offset, state);
+            first_says_new  = state;
+            state           = decide(new_v - best_v + offset, state);
+            second_says_new = !state;
+
+            if (k == 0 || (first_says_new && second_says_new)) begin
+                expected_code = k;
+                best_v        = new_v;
+                best_in_a     = expected_new_in_a[k];
             end
         end
-        return best;
-    endfunction
+    endtask
 
     // Reset release of the sweep in ns after a rising edge: three within 100 ps
     // of each rising edge and 0.5 ns steps between them
@@ -190,14 +264,23 @@ module logic_lane #(
             #0.001;
             gain_table[k] = probe_gain;
         end
-        -> chip_drawn;
     endtask
 
-    // Run one search from reset and check it
+    // Count the cycles where one output leaves the sequence, and name the first
+    task automatic tally(input bit wrong, inout int count, inout string first, input int k, input int phase);
+        if (!wrong) return;
+        if (count == 0) first = $sformatf("code %0d cycle %0d", k, phase);
+        count++;
+    endtask
+
+    // Run one search from reset and check it cycle by cycle against the sequence
     task automatic run_search(input int index, input real release_phase,
                               output int signature, output int edges);
-        real        released_at, done_at, loss, peak;
-        int         expected;
+        real        released_at, done_at, loss, peak, new_v, best_v;
+        int         cycle, k, phase;
+        int         sync_errors, code_errors, fast_errors, sample_errors, swap_errors, held_errors;
+        string      code_first, fast_first, sample_first, swap_first, held_first;
+        bit         new_in_a;
         logic [3:0] final_code;
 
         // Assert reset with the clock running and power up the comparator latch
@@ -218,18 +301,72 @@ module logic_lane #(
         #(release_phase);
         rst_n = 1'b1;
         released_at = $realtime;
+        expect_search();
 
         // Follow the outputs edge by edge until done
-        signature = 0;
-        edges = 0;
-        done_at = -1.0;
+        signature     = 0;
+        edges         = 0;
+        done_at       = -1.0;
+        sync_errors   = 0;
+        code_errors   = 0;
+        fast_errors   = 0;
+        sample_errors = 0;
+        swap_errors   = 0;
+        held_errors   = 0;
         while (done_at < 0.0 && $realtime - released_at < DONE_WAIT_NS) begin
             @(posedge clk);
             #0.5;
             edges++;
             signature = signature * 31 + {code, sample_a, sample_b, swap, fast, done};
             if (done === 1'b1) done_at = $realtime - 0.5;
+
+            // Synchroniser edges keep the reset state
+            if (edges <= SYNC_EDGES) begin
+                if (!outputs_known() || !outputs_in_reset()) sync_errors++;
+                continue;
+            end
+
+            // Done rises on the edge after code 15's last decision
+            cycle = edges - SYNC_EDGES - 1;
+            if (cycle >= 16 * CODE_CYCLES) begin
+                tally(done !== 1'b1 || code !== expected_code[3:0], code_errors, code_first, 16, 0);
+                continue;
+            end
+            k        = cycle / CODE_CYCLES;
+            phase    = cycle % CODE_CYCLES;
+            new_in_a = expected_new_in_a[k];
+
+            // Settle, sample, compare and compare swapped
+            // swap routes (new, best) until compare swapped, which routes (best, new).
+            tally(code !== k[3:0] || done !== 1'b0, code_errors, code_first, k, phase);
+            tally(fast !== (phase == 0), fast_errors, fast_first, k, phase);
+            if (phase < 2)
+                tally(sample_a !== new_in_a || sample_b !== !new_in_a, sample_errors, sample_first, k, phase);
+            else
+                tally(sample_a !== 1'b0 || sample_b !== 1'b0, sample_errors, sample_first, k, phase);
+            tally(swap !== (phase == 3 ? new_in_a : !new_in_a), swap_errors, swap_first, k, phase);
+
+            // Both holds are closed through compare and carry what the sequence left on them
+            if (phase == 2) begin
+                new_v  = new_in_a ? hold_a : hold_b;
+                best_v = new_in_a ? hold_b : hold_a;
+                tally(!(abs_difference(new_v, expected_new_v[k]) <= HELD_TOLERANCE_V &&
+                        abs_difference(best_v, expected_best_v[k]) <= HELD_TOLERANCE_V),
+                      held_errors, held_first, k, phase);
+            end
         end
+
+        check(sync_errors == 0, index, $sformatf("outputs left reset on %0d synchroniser edges", sync_errors));
+        check(code_errors == 0, index, $sformatf("code or done off the sequence on %0d edges, first at %s",
+                                                 code_errors, code_first));
+        check(fast_errors == 0, index, $sformatf("fast off the sequence in %0d cycles, first at %s",
+                                                 fast_errors, fast_first));
+        check(sample_errors == 0, index, $sformatf("sample_a or sample_b off the sequence in %0d cycles, first at %s",
+                                                   sample_errors, sample_first));
+        check(swap_errors == 0, index, $sformatf("swap off the sequence in %0d cycles, first at %s",
+                                                 swap_errors, swap_first));
+        check(held_errors == 0, index, $sformatf("held levels off the sequence for %0d codes, first at %s",
+                                                 held_errors, held_first));
 
         check(done_at > 0.0, index, "done rises");
         if (done_at < 0.0) return;
@@ -238,14 +375,13 @@ module logic_lane #(
                         done_at - released_at, release_phase));
         if (done_at - released_at > latest_done) latest_done = done_at - released_at;
 
-        // Chosen code against the reference and the model peak
+        // Chosen code against the expected search and the model peak
         final_code = code;
-        expected = reference_code();
-        check(code === expected[3:0], index,
-              $sformatf("code %0d, reference %0d (detune %0.4f, offset %0.3f mV)",
-                        code, expected, detune, offset * 1e3));
+        check(code === expected_code[3:0], index,
+              $sformatf("code %0d, expected %0d (detune %0.4f, offset %0.3f mV)",
+                        code, expected_code, detune, offset * 1e3));
         peak = gain_table[0];
-        foreach (gain_table[k]) if (gain_table[k] > peak) peak = gain_table[k];
+        foreach (gain_table[i]) if (gain_table[i] > peak) peak = gain_table[i];
         loss = peak - gain_table[code];
         check(loss <= LOSS_LIMIT_DB, index, $sformatf("code %0d loses %0.3f dB", code, loss));
         if (loss > worst_loss) worst_loss = loss;
@@ -310,20 +446,30 @@ module logic_tb;
 
     localparam int CHIPS = 200;
 
+    // vtune time constants at the tune_gm gates, dac bench at ss_cold
+    // The switch barely conducts there, so the 4.2 kohm feed resistors set both.
+    localparam real VTUNE_FAST_NS = 3.2;
+    localparam real VTUNE_SLOW_NS = 3.4;
+
     logic clk = 1'b0;
     always #5.0 clk = !clk;
 
-    // Detector slope from the detector_step row: 11.26 mV per 0.5 dB at tt and
-    // 8.03 mV at ss_hot, the least of the four corners, which ss_cold and
-    // ff_cold also take. Ripple at the holds from the CI run, peak to peak.
-    logic_lane #(.CORNER("tt"), .SEED(101), .CHIPS(CHIPS),
-                 .SLOPE_V_PER_DB(22.52e-3), .RIPPLE_V(0.32e-3)) lane_tt (.clk(clk));
-    logic_lane #(.CORNER("ss_hot"), .SEED(202), .CHIPS(CHIPS),
-                 .SLOPE_V_PER_DB(16.06e-3), .RIPPLE_V(0.59e-3)) lane_ss_hot (.clk(clk));
-    logic_lane #(.CORNER("ss_cold"), .SEED(303), .CHIPS(CHIPS),
-                 .SLOPE_V_PER_DB(16.06e-3), .RIPPLE_V(0.97e-3)) lane_ss_cold (.clk(clk));
-    logic_lane #(.CORNER("ff_cold"), .SEED(404), .CHIPS(CHIPS),
-                 .SLOPE_V_PER_DB(16.06e-3), .RIPPLE_V(0.21e-3)) lane_ff_cold (.clk(clk));
+    // Detector slope, settling to 1 % and ripple at the hold, detector bench
+    // on the schematic, one run at each corner. The slope is twice the step
+    // for 0.5 dB with S21 at 11 dB, the lesser of the bench's two ends.
+    logic_lane #(.CORNER("tt"), .SEED(101), .CHIPS(CHIPS), .SLOPE_V_PER_DB(56.7e-3),
+                 .RIPPLE_V(0.141e-3), .SETTLE_NS(10.2),
+                 .VTUNE_FAST_NS(VTUNE_FAST_NS), .VTUNE_SLOW_NS(VTUNE_SLOW_NS)) lane_tt (.clk(clk));
+    logic_lane #(.CORNER("ss_hot"), .SEED(202), .CHIPS(CHIPS), .SLOPE_V_PER_DB(53.2e-3),
+                 .RIPPLE_V(0.068e-3), .SETTLE_NS(14.3),
+                 .VTUNE_FAST_NS(VTUNE_FAST_NS), .VTUNE_SLOW_NS(VTUNE_SLOW_NS)) lane_ss_hot (.clk(clk));
+    logic_lane #(.CORNER("ss_cold"), .SEED(303), .CHIPS(CHIPS), .SLOPE_V_PER_DB(82.9e-3),
+                 .RIPPLE_V(0.116e-3), .SETTLE_NS(13.5),
+                 .VTUNE_FAST_NS(VTUNE_FAST_NS), .VTUNE_SLOW_NS(VTUNE_SLOW_NS)) lane_ss_cold (.clk(clk));
+    logic_lane #(.CORNER("ff_cold"), .SEED(404), .CHIPS(CHIPS), .SLOPE_V_PER_DB(58.6e-3),
+                 .RIPPLE_V(0.279e-3), .SETTLE_NS(10.2),
+                 .VTUNE_FAST_NS(VTUNE_FAST_NS), .VTUNE_SLOW_NS(VTUNE_SLOW_NS)) lane_ff_cold (.clk(clk));
+
 
     initial begin
         int  chips, checks, failures;

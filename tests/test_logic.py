@@ -22,7 +22,7 @@ def case(name):
 def test_passing_bench_reads_its_summary():
     summary = logic.parse_bench(case("bench_pass.log"))
     assert summary["chips"] == 800
-    assert summary["checks"] == 15072
+    assert summary["checks"] == 21024
     assert summary["failed"] == 0
     assert summary["loss"] == pytest.approx(0.1034)
     assert summary["done"] == pytest.approx(670.0)
@@ -33,6 +33,18 @@ def test_failed_checks_are_counted():
     assert summary["failed"] == 3
     assert summary["loss"] == pytest.approx(0.5624)
     assert summary["done"] == pytest.approx(712.4)
+
+
+def test_schedule_failures_are_counted():
+    summary = logic.parse_bench(case("bench_schedule_fail.log"))
+    assert summary["failed"] == 2118
+    assert summary["checks"] == 21024
+
+
+def test_garbled_model_line_fails():
+    text = case("bench_pass.log").replace("ripple 0.141 mV", "ripple 0.141mV")
+    with pytest.raises(logic.BenchError, match="line 1 not understood"):
+        logic.parse_bench(text)
 
 
 def test_bench_without_summary_fails():
