@@ -84,7 +84,7 @@ build/crossings/%.log:
 PLOT_CORNERS := tt ss_hot ss_cold ff_cold
 PLOT_RUNS := $(foreach corner,$(PLOT_CORNERS),sparam.$(corner) noise.$(corner) calibrate.$(corner))
 PLOT_LOGS := $(patsubst %,build/plots/%.log,$(PLOT_RUNS))
-PLOTS := $(patsubst %,doc/plot_%.png,sparam nf gain calibration)
+PLOTS := $(patsubst %,doc/plot_%.png,sparam nf gain s11 calibration)
 
 plots: $(PLOTS)
 

@@ -18,7 +18,11 @@ from rfmeas import MeasurementError  # noqa: E402
 F_RF_HZ = 2.44e9
 EMF_PEAK_V = 0.02          # -30 dBm available from 50 ohm
 RAMP_S = 20e-9
-RESET_RELEASE_S = 200e-9   # gate bias tau is 8 kohm * 3.8 pF = 30 ns, so 5 tau after the ramp
+# Release reset 580 ns after the ramp. The gate bias (8 kohm * 3.8 pF, 30 ns)
+# settles by 200 ns, but tune_gm's common-gate gate node charges its 2 pF
+# from a few uA and still moves the gain until about 550 ns at ss_cold,
+# where a release at 400 ns left the held level drifting by 1.8 mV.
+RESET_RELEASE_S = 600e-9
 SEARCH_SPAN_S = 720e-9     # release to the end of the gain window
 GAIN_WINDOW_S = (20e-9, 40e-9)
 STEP_S = 20e-12

@@ -109,26 +109,27 @@ def plot_noise(runs, path):
     save(figure, path)
 
 
-def plot_gain(runs, chosen, path):
-    figure, axes = plt.subplots(figsize=SIZE)
+def plot_against_code(runs, chosen, path, parameter, label, title):
+    figure, axes = plt.subplots(figsize=(SIZE[0] + 1.4, SIZE[1]))
     for corner in CORNERS:
         folder = run_folder(runs, "sparam", corner)
-        s21 = [rfmeas.value_at_rf(rfmeas.read_wrdata(os.path.join(folder, f"sp244_{code}.txt")), "S_2_1")
-               for code in CODES]
-        s21_db = rfmeas.db20(s21)
-        line, = axes.plot(list(CODES), s21_db, marker="o", markersize=3, label=corner)
+        values = [rfmeas.value_at_rf(rfmeas.read_wrdata(os.path.join(folder, f"sp244_{code}.txt")), parameter)
+                  for code in CODES]
+        values_db = rfmeas.db20(values)
+        line, = axes.plot(list(CODES), values_db, marker="o", markersize=3, label=corner)
         code = chosen[corner]
-        axes.plot([code], [s21_db[code]], marker="*", markersize=12, color=line.get_color(),
+        axes.plot([code], [values_db[code]], marker="*", markersize=12, color=line.get_color(),
                   markeredgecolor="black", linestyle="none")
 
+    # Keep the legend outside the axes, so no chosen-code mark hides under it
     axes.plot([], [], marker="*", markersize=10, color="white", markeredgecolor="black",
               linestyle="none", label="chosen code")
     axes.set_xlabel("Tuning code")
-    axes.set_ylabel("S21 at 2.44 GHz (dB)")
+    axes.set_ylabel(label)
     axes.set_xticks(list(CODES))
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8, loc="center right")
-    axes.set_title(f"Gain against code at every corner, {NETLIST}", fontsize=10)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    axes.set_title(f"{title} at every corner, {NETLIST}", fontsize=10)
     save(figure, path)
 
 
@@ -187,7 +188,10 @@ def main(argv=None):
 
         plot_sparam(args.runs, chosen, os.path.join(args.out, "plot_sparam.png"))
         plot_noise(args.runs, os.path.join(args.out, "plot_nf.png"))
-        plot_gain(args.runs, chosen, os.path.join(args.out, "plot_gain.png"))
+        plot_against_code(args.runs, chosen, os.path.join(args.out, "plot_gain.png"), "S_2_1",
+                          "S21 at 2.44 GHz (dB)", "Gain against code")
+        plot_against_code(args.runs, chosen, os.path.join(args.out, "plot_s11.png"), "S_1_1",
+                          "S11 at 2.44 GHz (dB)", "Match against code")
         plot_calibration(*transient, os.path.join(args.out, "plot_calibration.png"))
     except (MeasurementError, OSError, KeyError) as error:
         print(f"plots: error: {error}", file=sys.stderr)

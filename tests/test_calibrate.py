@@ -187,7 +187,7 @@ def test_gate_cap_delta_from_environment(monkeypatch):
 def test_reset_release_from_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_RESET_RELEASE_NS", raising=False)
     monkeypatch.delenv("SIGNOFF_reset_release_ns", raising=False)
-    assert calibrate.reset_release_s() == pytest.approx(200e-9)
+    assert calibrate.reset_release_s() == pytest.approx(600e-9)
     monkeypatch.setenv("SIGNOFF_RESET_RELEASE_NS", "120")
     assert calibrate.reset_release_s() == pytest.approx(120e-9)
     for garbled in ("120ns", "", "5", "2000"):
