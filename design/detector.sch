@@ -83,10 +83,12 @@ C {lab_pin.sym} 860 -820 0 1 {name=p46 lab=vss}
 T {square-law device near weak inversion; the least
 length gives the most detected current for its
 gate capacitance (0.4 uA for 0.5 dB at ss_hot, 35.5 mV)} 780 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1060 -820 0 0 {name=C3 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1060 -820 0 0 {name=C3 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -850 0 0 {name=p47 lab=nd}
 C {lab_pin.sym} 1060 -790 0 0 {name=p48 lab=vss}
-T {30 fF RF shunt, first filter pole} 1000 -760 0 0 0.2 0.2 {}
+T {120 fF RF shunt, first filter pole. With
+30 fF the output IM3 slope at ss_cold
+was 2.2 against 3 (model bench)} 1000 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -900 0 0 {name=M10 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -930 0 1 {name=p49 lab=vn}
 C {lab_pin.sym} 1220 -900 0 0 {name=p50 lab=vc}

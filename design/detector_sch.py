@@ -65,7 +65,7 @@ res("rhigh", "R1", 440, -820, "ndr", "vg", 0.5, 2, "5 kOhm, so the gate bias\nre
 cmim("C2", 640, -820, "ndr", "vss", 5.8, "keeps RF out of the replica,\nkept small for speed", tx=580, ty=-760)
 mos("nmos", "M9", 840, -820, "nd", "vg", "vss", "vss", P['wsq'], P['lsq'], P['ngsq'],
     "square-law device near weak inversion; the least\nlength gives the most detected current for its\ngate capacitance (0.4 uA for 0.5 dB at ss_hot, 35.5 mV)", ty=-760)
-cmim("C3", 1060, -820, "nd", "vss", 4.5, "30 fF RF shunt, first filter pole", tx=1000, ty=-760)
+cmim("C3", 1060, -820, "nd", "vss", 9, "120 fF RF shunt, first filter pole. With\n30 fF the output IM3 slope at ss_cold\nwas 2.2 against 3 (model bench)", tx=1000, ty=-760)
 mos("nmos", "M10", 1240, -900, "vn", "vc", "nd", "vss", 4, 0.3, 1, "cascode, 3.5 uA at zero", tx=1180, ty=-840)
 mos("pmos", "M11", 1440, -960, "nq", "pb", "vdd", "vdd", P['wfix'], 1, P['ngfix'], "30 uA cancels most of the 40 uA of M9", ty=-1030)
 mos("pmos", "M12", 1440, -820, "nd", "vss", "nq", "vdd", 12, 0.5, 6, "gate at vss: shields pb from the nd swing", ty=-760)
