@@ -194,9 +194,16 @@ Misses
 - ``beta_phase`` misses at every crossing, as it does at ss_hot and ss_cold.
   It stands in ``signoff/pending``.
 - ``dac_error`` misses at every crossing. It stands in ``signoff/pending``.
-- The detector step falls to 6.1 to 6.3 mV at ff_hot_low and ss_bcs, so
+- The detector step fell to 6.1 to 6.3 mV at ff_hot_low and ss_bcs, so
   with the 1.33 mV offset sigma of the offset bench the detector margin
-  would be 4.6 to 4.8 against 5. This case is listed in ``signoff/pending``
-  as ``crossing_detector_margin``, not yet mended.
+  would have been 4.6 to 4.8 against 5. The detector whose level is zeroed
+  in reset was run again at both crossings (``make
+  build/crossings/detector.ff_hot_low.log
+  build/crossings/detector.ss_bcs.log``): the step is 17.9 mV at
+  ff_hot_low and 19.3 mV at ss_bcs (taken at 35.5 and 70.8 mV at rfout,
+  the lesser), so the margin over an error sigma of 1.15 mV is 15.6 or
+  more, but the step misses the 25 mV of the project's row detector_slope.
+  That case stands in ``signoff/pending`` as ``crossing_detector_slope``.
+  The ripple there is 0.115 and 0.066 mV, the settling 10.2 ns at both.
 - With hot coils at ss_hot the gain keeps 0.9 dB of margin and NF reaches
   4.07 dB against 4.5 dB.

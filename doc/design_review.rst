@@ -70,17 +70,23 @@ First review
      - A current doublet with no net charge, read at rfout; rst_n rises 5
        tau after the supply settles.
      - Bench ``kick`` (doublet into the M1 gate, all 16 codes). Bench
-       ``calibrate`` releases rst_n at 200 ns, against 5 tau = 150 ns after
-       the 20 ns ramp. Worst ring ratio 1.7e-7 at tt, 2.3e-7 at ff_cold (limit 0.01). The calibrate run with the reset delay swept is
-       not made yet (pending row ``crossing_reset_delay``).
+       ``calibrate`` releases rst_n at 600 ns, 580 ns after the 20 ns
+       ramp, against 5 tau = 150 ns, because tune_gm's common-gate bias
+       settles later (finding 26; row ``hold_drift``). Worst ring ratio
+       3.7e-7 at ff_cold (limit 0.01, CI run of commit 17dec26). The
+       calibrate runs with earlier releases are in the crossing record.
    * - 7
      - A 10 kohm vtune resistor with a detector filter that rejects ripple by
        60 dB needs 21 ns to settle in a 20 ns window.
      - degrades search_loss
-     - 40 kohm, shorted by a switch while ``fast`` is high.
-     - Bench ``dac`` prints ``settle_ns`` at the tuning gate nodes; bench
-       ``detector`` prints ``settle_ns`` at the hold; bench ``noise`` runs
-       with the switch open. The vtune gate nodes do not settle to 1 % within the 40 ns of a code at any corner (``settle_ns`` = 40, the end of its window), which is open (pending row ``dac_settling``). The held detector output settles to 1 % in 8.6 ns at tt and 10.2 ns at ss_hot and ss_cold, against 12 ns in the plan.
+     - 40 kohm, shorted by a switch while ``fast`` is high. The switch
+       hardly conducts at ss_cold (finding 35), so the feed resistors are
+       now 4.2 kohm.
+     - Bench ``dac`` prints ``error_pct``, the vtune error at the sample
+       instant, judged by row ``dac_error`` (1.51 to 2.67 %, open, see
+       finding 35); bench ``detector`` prints ``settle_ns`` at the hold
+       (row ``detector_settling``); bench ``noise`` runs with the switch
+       open.
    * - 8
      - 20 calibrate runs of 6 minutes fill 8 cores in three waves, and the
        offset, kick, two-tone and flow runs were left out.
@@ -176,11 +182,11 @@ gives the figures of the whole sign-off run.
      - degrades the band centre
      - A replica subtracts the detector's DC level; the comparator's
        followers sit after the swap; the latch is reset while clk is high.
-     - Benches detector and offset, row ``band_centre``. The step for
-       0.5 dB at the calibrated level and the offset sigma stand in the
-       README (8.0 mV at ss_hot, 1.33 mV sigma). Both miss the plan's
-       budgets (25 mV, 0.7 mV), listed in ``signoff/pending``; the goal
-       detector_margin is 6.0 against 5.
+     - Benches detector and offset, row ``band_centre``. The first cut gave
+       8.0 mV for 0.5 dB at ss_hot and 1.33 mV of offset sigma. The
+       detector is now zeroed in reset and meets row ``detector_slope``
+       (25 mV or more at every corner); the comparator's error still misses
+       row ``comparator_error`` (see findings 26 and 33).
    * - 12
      - A Q_in of 2 would double the tuning path's noise and block nf.
      - would block nf
@@ -212,8 +218,9 @@ gives the figures of the whole sign-off run.
      - Each side keeps its half step (keepers), the currents are four
        times larger, and the vtune switches have half-size dummies.
      - Row ``dac_error`` (bench dac, tune_gm as the load, error at the
-       sample instant): 4.9 % at tt and 50.5 % at ss_cold against 1 %
-       (open, listed).
+       sample instant): 4.9 % at tt and 50.5 % at ss_cold against 1 % in
+       the first cut, 1.5 to 2.7 % with 4.2 kohm feed resistors (open,
+       see finding 35).
    * - 16
      - The followers' offset sits outside the two-decision check.
      - degrades search_loss
@@ -244,9 +251,12 @@ gives the figures of the whole sign-off run.
    * - 19
      - A steeper detector does not fit 1.08 V at ss_cold.
      - would block the search
-     - Replica subtraction, slope set at the corner that gives the least.
-     - Bench detector prints the held swing and level at ss_cold and
-       ff_cold (README).
+     - Replica subtraction, slope set at the corner that gives the least;
+       now a level zeroed in reset, so the held level does not move with
+       the gain.
+     - Bench detector prints the held level after the step at both ends
+       of 11 to 17 dB: 0.290 and 0.170 V at ss_cold, 0.576 and 0.496 V at
+       ff_cold (one run at each corner, schematic).
    * - 20
      - A range of +-4.5 % cannot re-centre 5 % coil spreads with 12 % of
        gate capacitance.
@@ -291,3 +301,185 @@ gives the figures of the whole sign-off run.
        (2.83 to 3.13 with the cores extracted). The linearity record at tt finds slopes of 4.0 to
        4.2 between -20 and -15 dBm a tone, where the output starts to
        compress.
+
+Review of the built specification
+---------------------------------
+
+The circuit with every row of the specification built was read as a
+designer reads netlists, layouts and waveforms, and the plan was then
+revised for the loop's sight and authority. Each row below is a finding of
+those two reviews with the run that covers it now. The loop's own precision
+(detector, comparator, held-level drift, code settling and the logic bench)
+is built now; the match's notch, the quiet sense path and the redrawn cores
+come with the next revision of lna_core and tune_gm, and their rows say so.
+Figures name their bench and corner, with lna_core and tune_gm extracted and
+the other blocks on schematic, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 22 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and its figure
+   * - 25
+     - Over all 16 codes S21 at 2.44 GHz moves 0.05 to 0.18 dB and S11
+       0.2 to 0.5 dB, because Re(Zin) near 29 ohm sets S11; with 300 fF
+       added at the gate no code recovers the match.
+     - defeats the calibration
+     - Re(Zin) within 42 to 58 ohm at the centre code, Q_in raised, a
+       range of at least +-6 % of the least-S11 frequency.
+     - Not built yet: it needs the revised lna_core and tune_gm. Rows
+       match_authority, match_found, detune_match and detune_centre come
+       with them and stand in ``signoff/pending``. Bench sparam at tt
+       today: S21 13.08 to 13.20 dB and S11 -11.22 to -11.45 dB over the
+       codes.
+   * - 26
+     - Neighbouring codes differ by about 0.16 mV at the holds, against a
+       comparator error of 1.33 mV sigma and a held level that drifts by
+       3.5 to 8 mV after reset release, so the artefacts choose the code.
+     - defeats the calibration
+     - The detector's level is zeroed in reset and its slope raised to
+       50 mV/dB or more; the comparator has no input cascodes; reset is
+       released 580 ns after the supply ramp.
+     - Rows ``detector_slope`` (bench detector), ``comparator_error`` and
+       ``comparator_bias`` (bench offset), ``hold_drift`` (bench drift) and
+       ``search_found`` (bench calibrate). In the CI run of commit 17dec26 the detector's step for 0.5 dB is 26.6 to 42.3 mV (53 to 85 mV/dB), the comparator's error 1.05 to 1.18 mV sigma (missed) and 0.17 to 0.38 mV without mismatch (missed), the drift 0.04 to 0.19 mV, and the search ends on the AC peak code at tt and ss_hot and within 0.01 dB of it in every sample.
+   * - 27
+     - The tuning path is 41 to 57 % of the output noise at every code at
+       tt, because the sense capacitor couples the common-gate device's
+       source noise onto the gate.
+     - blocks nf_stretch
+     - A smaller sense ratio with current gain after the common-gate
+       device, the ratio set where gate-coupled and primary-carried noise
+       balance.
+     - Not built yet: it needs the revised tune_gm. Bench noise prints the
+       share per code today (``tune_share_pct_code_K``).
+   * - 28
+     - The search takes the noisiest code (code 15 at ss_hot, NF 3.82 dB,
+       over codes 7 and 8 at 3.18 dB) for 0.03 dB of gain.
+     - degrades nf
+     - Follows from 25 to 27.
+     - Not built yet; nf and nf_stretch at the chosen code come with the
+       revised cores. NF at the chosen code is 2.59 dB at tt (code 8) and 3.87 dB at ss_hot (code 15) (noise bench, CI run).
+   * - 29
+     - The logic bench's detector answered at once and its reference copied
+       the design's own decision, so holds closed at the end of settle and
+       ``fast`` left high through sample both passed it.
+     - a check that cannot fail
+     - The bench models vtune (3.2 ns while ``fast`` is high, 3.4 ns while
+       it is low) and a detector that settles to 1 % in 12 ns with 0.2 mV
+       of ripple, writes its expected search from the calibration sequence,
+       and checks every cycle of the schedule.
+     - Row ``logic_bench``: 0 of 21,024 checks fail on the RTL; the planted
+       faults ``cal_fsm_holds_close_in_settle`` and
+       ``cal_fsm_fast_through_sample`` fail 2,698 and 992 checks, and the first-decision fault 2,423 (CI run of commit 17dec26).
+   * - 30
+     - lna_core's bias device M3 and tune_gm's ABBAABBA pair do not share
+       diffusion with the devices they match.
+     - degrades beta and gain spread on silicon
+     - M3 from M1's finger with dummies and a cascode replica; one strip
+       dummy, ABBAABBA, dummy in tune_gm.
+     - Not built yet: it comes with the redrawn cores.
+   * - 31
+     - Stale and missing figures in the pending list, the review table and
+       the datasheet.
+     - misleads a user
+     - Figures quoted from the run that made them.
+     - The tuning_range row quotes the sparam run (beta +0.152 to -0.0027,
+       crossing between codes 14 and 15). The datasheet gives a pins table
+       for each view, the reset hold-off and the clock tolerance as the
+       benches run them, an S11-against-code curve and a gain curve whose
+       legend sits outside the axes. The reset hold-off (rst_n at 600 ns) and the least clock (95.8 MHz) are the benches' own.
+   * - 32
+     - Rule margins on hard-coded sheet edges; no gate resistance in the
+       extraction.
+     - degrades nf margin by estimate
+     - Sheet edges from the finger width; an rfmode noise run.
+     - Not built yet: it comes with the redrawn cores.
+   * - 33
+     - The comparator's first pair ran in triode above a held level of about
+       0.35 V at ss_hot, so the chain's offset was 3.84 mV sigma there, and
+       the offset bench ran only at tt at 0.30 V.
+     - blocks the detector margin at ss_hot
+     - The input cascodes are removed, so the follower sets the top of the
+       range (0.45 V at ss_hot and ss_cold); the offset bench runs at every
+       corner at the lowest and highest held level.
+     - Bench offset at both test levels at every corner. At the test levels of 0.256 and 0.408 V the error without mismatch is 0.24, 0.17, 0.25 and 0.38 mV at tt, ss_hot, ss_cold and ff_cold, and its sigma over 30 samples 1.11, 1.12, 1.05 and 1.18 mV (CI run), against 3.84 mV sigma at ss_hot before. The budget of 0.67 mV sigma is still missed (open).
+   * - 34
+     - The held level spread 52 to 77 mV sigma under mismatch, one ss_cold
+       sample at 0.086 V.
+     - yield risk for the search
+     - The detector's level is zeroed in reset against a reference matched
+       to the load, which takes out the replica, cancellation and follower
+       mismatch.
+     - Row ``held_level`` (bench held, 30 samples at ss_cold and ss_hot).
+       The held level over 30 samples lies at 0.299 to 0.361 V at ss_cold and 0.256 to 0.407 V at ss_hot (CI run).
+   * - 35
+     - dac_error at ss_cold is the feed resistor, not switch charge: the
+       NMOS fast switch hardly conducts there.
+     - blocks dac_error
+     - Feed resistors R5 and R7 of 4.2 kohm, which settle without the switch.
+     - Row ``dac_error``: 1.52 % at tt, 1.93 % at ss_hot, 2.67 % at
+       ss_cold, 1.51 % at ff_cold (against 4.9 to 50.5 % before), still over
+       1 % because tune_gm's bias nodes stp, stn and pa drift into gate_n
+       (open). NF at code 15 rose from 3.255 to 3.335 dB at tt and from
+       3.820 to 3.872 dB at ss_hot (bench noise).
+   * - 36
+     - beta's phase at ss_hot and ss_cold comes from the common-source
+       branch, and the keep current and the primary node's capacitance hold
+       beta positive.
+     - blocks beta_phase
+     - Common-gate pair fully off on the unused side, no standing
+       common-source current, feed mirrors saturated.
+     - Not built yet: row ``beta_phase`` stays open with the revised
+       tune_gm.
+   * - 37
+     - The common-gate device's noise in the primary scales with the tuning
+       reactance over the sense ratio, so +-8 % costs an excess noise factor
+       of about 0.4 at one end.
+     - blocks nf at the end code
+     - At least +-6 %, each side as far toward 8 % as its end code's NF
+       allows.
+     - Not built yet: it comes with the revised tune_gm.
+   * - 38
+     - Nothing failed on a blind loop: the comparator's mean error counted
+       as no error, the chosen code was only recorded, and a loop that ends
+       on code 15 met search_loss.
+     - a check that cannot fail
+     - Rows for the error without mismatch and for the search's gain loss,
+       nominal and detuned.
+     - Rows ``comparator_bias``, ``comparator_error``, ``search_found`` and
+       ``search_found_detuned``. A gate capacitance 260 fF lower puts the
+       AC peak on code 3 at tt, where code 15 is 0.127 dB down. In the CI run both rows are met (0 dB and 0.0014 dB); at ss_hot no offset that the transient survives reaches codes 0 to 3, which stands in ``signoff/pending``.
+   * - 39
+     - The comparator was to be judged at one held level that spreads under
+       mismatch, and the drift was a span that the ripple's phase alone
+       spreads by 0.18 mV.
+     - a row that cannot be read
+     - The comparator is tested at the lowest and highest held level; the
+       drift is the trend of a straight-line fit over the 16 held values.
+     - Rows ``held_level``, ``comparator_error`` and ``hold_drift``;
+       tests/test_drift.py checks the fit on a known ramp and on
+       alternating ripple.
+   * - 40
+     - The revised cores will raise S21 toward 15 dB and move the held
+       level and the detector step.
+     - would reopen met rows
+     - The detector is sized for S21 from 11 to 17 dB with the step taken
+       at both ends.
+     - Bench detector takes the step at 35.5 and 70.8 mV at rfout. The step is 26.6 mV at the low end at ss_hot and 104.7 mV at the high end (CI run), and the held level stays at 0.16 V or more at ss_cold after the high-end step.
+   * - 41
+     - The new runs add 30 to 40 minutes of CI at the old cost per run.
+     - breaks the 30-minute aim
+     - A budget per run, the waves added up, any overrun stated.
+     - The CI run of commit 17dec26 took 42.7 minutes; the README's Time section gives each bench's runs and the overrun.
+   * - 42
+     - Re(Zin) of 60 ohm spreads S11 over the codes only 6.7 to 7.6 dB, and
+       far codes cannot meet s11_cal under a 5 % detune.
+     - blocks match_authority
+     - Re(Zin) within 42 to 58 ohm; only the chosen code is judged under a
+       detune.
+     - Not built yet: it comes with the revised cores.

@@ -170,7 +170,7 @@ Tuning DAC
 ----------
 
 Code settling (open)
-   No vtune gate node settles to 1 % of a code step within the 40 ns of one
+   No vtune gate node settled to 1 % of a code step within the 40 ns of one
    code at any corner. The diode loads are 8 to 40 kohm at 1 to 15 uA, the
    fast switch injects about 1.4 mV when it opens, and the code 7 to 8 step
    must charge the new output from 1 uA. The gate node of the positive path
@@ -195,6 +195,28 @@ Code settling (open)
    switch (gate at 1.08 V) barely conducts. A PMOS beside each switch,
    driven by fast inverted, gave 28 % at ss_cold but 15 % at tt (7 % without
    the dummies), so it was not kept.
+
+   The ss_cold error is not the switch's charge. With fast held high,
+   vtune_n's gate node still read 31 to 50 % of its step at the sample
+   instant, because the NMOS switch (gate at 1.08 V, source near 0.6 V)
+   hardly conducts there, so the node settles through the feed resistor
+   alone: 57.8 kohm at -40 C with slow resistors, a 29 ns time constant.
+   Fix: feed resistors R5 and R7 of 4.2 kohm (rhigh, 0.5 by 1.2 um, about
+   6 kohm at ss_cold), which settle in about 3.4 ns without the switch. The
+   dac bench then gives 1.52 % at tt, 1.93 % at ss_hot, 2.67 % at ss_cold
+   and 1.51 % at ff_cold (one run at each corner), and the noise bench
+   gives NF at code 15 of 3.335 dB at tt against 3.255 dB with 40 kohm, and
+   3.872 dB at ss_hot against 3.820 dB. Resistors of 10 and 2.1 kohm gave
+   7.2 and 1.79 % at ss_cold, the second at twice the noise of 4.2 kohm.
+
+   What is left is not the feed network either. After a code change the
+   common-gate gate nodes stp and stn (2 pF each, fed by a few uA) and the
+   mirror node pa of tune_gm keep moving for tens of nanoseconds, and C6
+   and the gate-drain capacitance of M8 carry that drift into gate_n as
+   30 to 40 nA. At tt the code 7 to 8 step of gate_n (15.3 mV) reads
+   0.24 mV short at the sample instant, 0.13 mV of it across R7 and about
+   0.1 mV on vtune_n itself, so no feed resistor meets 1 % and the fix lies
+   in tune_gm's bias network (row dac_error, open).
 
 Full scale spreads over corners
    The full scale is 13.7 uA at ss_cold and 16.1 uA at ff_cold against 15 uA
@@ -228,7 +250,8 @@ Latch check missed a loop
 
 Best code applied with the vtune filters in
    After code 15 the best code was applied with fast low, so vtune settled
-   through 40 kohm. Fix: fast is high for the first cycle after done.
+   through 40 kohm (4.2 kohm since). Fix: fast is high for the first cycle
+   after done.
 
 Stale hold and an unsynchronised reset release
    Every flop left reset asynchronously, and both holds were open only after
@@ -262,6 +285,20 @@ Model corner not passed to the model
    passed on to a parameter declared as string, and accepts only a literal
    there. Fix: the logic bench's corner_model wrapper instantiates
    listune_model with a literal CORNER for each of the four corners.
+
+Logic bench blind to the schedule
+   The logic bench's detector answered at once and its expected search
+   copied the design's own decision, so two wrong designs passed it with 0
+   of 15,072 checks failed: both holds closed at the end of settle, and
+   fast left high through sample. Only the testbench of make test caught
+   them. Fix: the bench moves vtune with a first-order time constant (3.2 ns
+   while fast is high, 3.4 ns while it is low, dac bench at ss_cold) and the
+   detector with its measured settling and ripple, writes its expected search
+   from the calibration sequence, and checks every cycle of the schedule. Both
+   wrong designs are planted faults now, and fail 2,698 and 992 of 21,024
+   checks (logic bench on a patched copy of rtl/cal_fsm.sv). With the 4.2 kohm feed
+   vtune settles almost as fast with fast low, so the second fault is caught
+   by the schedule check, and only in a few searches by the held levels.
 
 Detector and comparator
 -----------------------
@@ -301,15 +338,21 @@ Clock-synchronous wander in the detector bench
    steps: at tt it read 0.0011 mV against 0.0010 mV at 5 ps (schematic,
    detector bench), in 146 s against 249 s for the whole bench.
 
-Detector ripple above budget (open)
-   The ripple at the holds is 0.27 mV peak to peak at tt and 0.51 mV at
+Detector ripple above budget
+   The ripple at the holds was 0.27 mV peak to peak at tt and 0.51 mV at
    ff_cold against 0.2 mV. A 35 fF MIM on vn (2 ns with the load) and 2 pF
    holds brought it to 0.05 mV at tt and 0.12 mV at ff_cold, but it is still
    0.26 mV at ss_hot and 0.27 mV at ss_cold (detector bench, schematic, one
-   run at each corner). With the 80 kohm load it is 0.32 mV at tt, 0.59 mV at
-   ss_hot, 0.97 mV at ss_cold and 0.21 mV at ff_cold (CI run).
+   run at each corner). With the 80 kohm load it was 0.32 mV at tt, 0.59 mV at
+   ss_hot, 0.97 mV at ss_cold and 0.21 mV at ff_cold (CI run). The detector
+   whose level is zeroed in reset (below) gives 0.141, 0.068, 0.116 and
+   0.279 mV (detector bench, schematic, one run at each corner), so ff_cold
+   was still over 0.2 mV. The 35 fF on vn was left out for settling speed.
+   Fix: 120 fF in place of 30 fF on the square-law drain nd (see Detector
+   spoiled the output's IM3 slope at ss_cold), which gives 0.099, 0.048,
+   0.082 and 0.192 mV.
 
-Detector step below 25 mV at ss_hot (open)
+Detector step below 25 mV at ss_hot
    The step for 0.5 dB must reach 25 mV at every corner, but the same
    detector gives about twice the step at ss_cold that it gives at ss_hot
    for the same tone (weak to moderate inversion, so the square-law gain
@@ -337,6 +380,60 @@ Detector step below 25 mV at ss_hot (open)
    Reaching 25 mV at ss_hot within the ss_cold headroom needs a square-law
    gain that varies much less with temperature (a bias current that rises
    with temperature) or a wider comparator input range.
+
+   A replica that subtracts only the DC level without a tone cannot meet
+   25 mV at both ends of 11 to 17 dB of S21 either. The detected current
+   grows fourfold over 6 dB, so a load that gives 25 mV a 0.5 dB step at
+   35.5 mV would move the held level by about 650 mV at 70.8 mV, and the
+   square-law pair's own mismatch (about 1.3 uA sigma at 30 uA) would spread
+   the held level by about 100 mV sigma through that load. Fix: the level is
+   zeroed in reset (next entry).
+
+Detector level zeroed in reset
+   While reset is asserted both holds track, and sample_a and sample_b are
+   both high only then. In that state an amplifier compares the load node
+   with a reference matched to the load (3.5 uA into R3, matched to R2) and
+   sets a PMOS trim source at the square-law drain, whose gate is then held
+   on a 1 pF MIM. The zeroing removes the replica, cancellation and follower
+   mismatch and the tone's own detected current, so the held level starts
+   at one place for any gain and seed. The steps on the way:
+
+   - The trim gate tied to the follower output in reset set the level at
+     vdd less the trim's Vsg, and the trim current followed the tone from 3
+     to 26 uA, so the level fell 230 to 360 mV at 70.8 mV (0 V at ss_cold).
+     Fix: the amplifier against a reference.
+   - A cascode at 2.5 uA over the 0.13 um square-law device lost about half
+     of the signal current into its output resistance (13.6 mV at ss_hot).
+     Fix: a gain-boosted cascode (26.2 mV).
+   - A 1/4 um amplifier input added about 30 fF on the load node and slowed
+     it to 4.5 ns. Fix: a 0.5/1 um pair.
+   - The trim placed at the replica (an NMOS that steals replica current)
+     slewed and rang for over 200 ns at ss_cold with 70.8 mV, with three
+     compensations. Not used.
+   - A 4 uA amplifier tail slewed at about 2.4 mV/ns, and 6 of 30 mismatch
+     samples at ss_cold and 3 of 30 at ss_hot ended between 0.003 and 0.3 V
+     (held bench). Fix: a 12 uA tail.
+   - The level sat at 0.425 to 0.499 V at ss_hot, above the comparator's
+     range there. Fix: 3.5 uA into R3.
+
+   The detector bench then gives a step of 28.8, 26.6, 42.3 and 30.6 mV for
+   0.5 dB at tt, ss_hot, ss_cold and ff_cold, the lesser of S21 at 11 and
+   17 dB (schematic, one run at each corner). At ss_cold hold B sits at
+   0.161 V after the step at 70.8 mV, so a code more than about 0.5 dB
+   better than code 0, whose level is zeroed, would reach the follower
+   sink's floor there.
+
+Detector spoiled the output's IM3 slope at ss_cold
+   With 30 fF on the square-law drain nd, chosen to settle fast, the model
+   bench's two-tone runs at ss_cold read an IM3 slope of 2.17 to 2.30 dB/dB
+   for the upper product between -30 and -25 dBm a tone, against 3 (row
+   im3_slope 0.83 off, limit 0.5), and an IIP3 of +0.54 dBm against
+   +1.80 dBm with the first detector. ff_cold read 0.48 off. Fix: 120 fF on
+   nd, which gave 0.24 off and +1.48 dBm at ss_cold, and at ss_hot a step of
+   26.6 mV, a ripple of 0.048 mV and 13.9 ns of settling against 26.6 mV,
+   0.068 mV and 14.3 ns with 30 fF (model and detector benches, one run
+   each). A smaller coupling capacitor as well (about 180 fF) gave 0.16 off
+   but a step of 24.0 mV at ss_hot, under 25 mV.
 
 Slow followers after the swap
    With the followers after the swap, a PMOS follower of 20/2 um at 20 uA
@@ -371,13 +468,22 @@ Swap charge on 1 pF holds
    difference still loses about 3.6 % a toggle (detector bench, tt), so two
    holds 12 mV apart keep only about a third of it over 30 toggles (open).
    The droop without toggles is under 0.01 mV over 590 ns at every corner.
+   With the comparator that has no input cascodes, scaled to a 5 mV
+   difference, the best hold moves 0.083 to 0.098 mV a toggle and the
+   difference loses 0.165 to 0.196 mV, 3.3 to 3.9 % (detector bench, one
+   run at each corner).
 
 Detector settling above 12 ns (open)
-   After a 0.5 dB step the held difference stays outside 1 % of its final
+   After a 0.5 dB step the held difference stayed outside 1 % of its final
    value for 17.6 to 18.9 ns at the four corners, against 12 ns. Doubling
    the follower sink to 120 uA did not shorten it (19.3 and 18.9 ns at
-   ss_hot). The cause was not isolated; the 2 pF holds and the 35 fF on vn
-   both add to it.
+   ss_hot). With the zeroed detector it is 10.2 ns at tt and ff_cold but
+   14.3 ns at ss_hot and 13.5 ns at ss_cold, set by the load node (75 kohm
+   and about 35 fF, 2.5 ns) and the follower into 2 pF (1.6 ns). A 12 um
+   track switch gave 14.3 ns, a 100 uA follower sink 14.3 ns, a 68 kohm load
+   with 340 fF coupling 13.5 ns, and a 16 um switch 13.5 ns, which is kept.
+   With 120 fF on nd it is 10.2, 13.9, 12.7 and 9.4 ns at tt, ss_hot,
+   ss_cold and ff_cold (detector bench, one run at each corner).
 
 Detector step judged at a level the LNA does not reach
    The detector bench took its 0.5 dB step at 53 and 60 mV at rfout, the
@@ -392,6 +498,25 @@ Detector step judged at a level the LNA does not reach
    tone. The ripple at the holds rose to 0.59 mV at ss_hot and 0.97 mV at
    ss_cold (open, see Detector ripple above budget).
 
+Comparator preamplifier in triode at the held level
+   The first pair's cascodes had their gates at vdd, so their sources held
+   the pair's drains at about 0.52 V, and above a held level of about 0.3 V
+   at ss_cold and 0.35 V at ss_hot the pair lost its Vds. Its gain fell
+   from 8.6 at 0.25 V to 1.0 at 0.40 V at ss_cold (AC at 1 MHz after the
+   operating point, no mismatch). Widening the cascodes gained only 0.05 V.
+   Fix: no cascodes, with the first tail at 90 uA and 6.7 kohm loads so
+   that the first stage's output settles in time. The follower now sets the
+   top of the range: the first stage keeps 90 % of its gain from 0.10 to
+   0.60 V at tt, 0.45 V at ss_hot and ss_cold and 0.65 V at ff_cold.
+
+Offset bench read the switch step and stalled
+   The bench raised swap on the edge where hold A opened, which the
+   calibration never does, so the step that swap put on the still tracking
+   hold read as comparator error, and one ss_hot mismatch sample stopped on
+   its time step with the clock low at the operating point. Fix: swap keeps
+   its state through both strobes, and the clock is high at the operating
+   point.
+
 Comparator error above 0.7 mV sigma (open)
    Three sizings were tried, each read with the offset bench at tt:
    a 32 um2 first pair with 40 um2 followers settled too slowly (above);
@@ -403,6 +528,25 @@ Comparator error above 0.7 mV sigma (open)
    about 0.63 mV and the first pair at 0.56 mV (six samples each), about
    0.9 mV in all. Reaching 0.7 mV needs about twice the follower and first
    pair areas, which adds follower input on the holds and settling time.
+
+   Without the input cascodes, three more sizings were tried (offset bench,
+   30 samples and runs without mismatch at ss_hot):
+
+   - A 256/1 um first pair with 80/1 um followers left the previous held
+     difference on the chain at the strobe, 0.4 to 0.7 mV without mismatch.
+   - 80/1.5 um followers, a 128/2 um first pair and a 32/1 um second stage
+     cut the static sigma of the chain to 0.54 mV at tt, but the error
+     without mismatch rose to about 1 mV and the toggle to 0.25 mV.
+   - A 192/1 um first pair gave a static sigma of 0.69 mV but 0.30 mV of
+     error without mismatch at ss_hot and a toggle of 0.112 mV at ff_cold;
+     80/0.7 um followers gave 0.71 mV and a toggle of 0.111 mV.
+
+   The kept sizing (128/1 um pair, 80/0.5 um followers with 128/4 um loads)
+   gives 1.05 to 1.18 mV sigma at the four corners (CI run of commit 17dec26). Area in the followers
+   raises their input capacitance, which the 0.1 mV toggle limit on 2 pF
+   holds caps near 45 fF, and area in the first pair slows the follower
+   output. Reaching 0.67 mV needs about twice both areas, so larger holds
+   or about twice the current, or a trimmed or auto-zeroed first stage.
 
 Whole circuit
 -------------
@@ -421,27 +565,63 @@ Search stuck at the low-supply corners
    trace at ss_hot showed the second decision equal to the first whenever
    swap rose at the start of compare swapped, so a new code never won once
    hold B was the best. The swap switches were too small to settle the
-   comparator inputs within the 5 ns before the latch evaluates. Fix: swap
-   switches of 4 um (NMOS) and 8 um (PMOS); the plain ss_hot run then chose
-   code 15 with no loss.
+   comparator inputs within the 5 ns before the latch evaluates. Fix at the
+   time: swap switches of 4 um (NMOS) and 8 um (PMOS); the plain ss_hot run
+   then chose code 15 with no loss. When the followers moved after the swap
+   pair, so that the switches drive only the follower gates, the switches
+   went back to 1 um (NMOS) and 2 um (PMOS) at 0.13 um, as the comparator
+   netlist has them now.
 
-Held level still settling at reset release (open)
+Held level still settling at reset release
    In the calibrate transient at tt (rst_n at 200 ns, 180 ns after the
    supply ramp), both holds were still falling when the search began: the
    held level went from 430.8 mV at release to 427.3 mV at about 340 ns at
-   code 0, so the first codes carry about 3.5 mV of start-up drift in the
+   code 0, so the first codes carried about 3.5 mV of start-up drift in the
    direction of a stronger tone, against about 0.7 mV between neighbouring
-   codes. The LNA output was still rising by about 0.1 dB over the same
-   time. A run with rst_n at 400 ns (``signoff sim signoff/listune.toml
-   calibrate --corner tt --samples 0 --at reset_release_ns=400``) held code 0
-   steady at 427.2 to 427.5 mV and chose the same code 14, with 13.12 dB
-   after calibration and a band centre of 1.64 %, equal to the CI run. The
-   drift therefore changes no result at tt, but it is not yet bounded at the
-   other corners or under mismatch, so the datasheet asks for a later
-   release. The CI bench keeps 200 ns to stay within the processor budget.
+   codes. The drift bench (benches/drift.py) now runs the search's schedule
+   with the code held at 8 and fits a straight line over the 16 held values.
+   With the first detector and rst_n at 200 ns it read 0.60 mV at tt, almost
+   all of it over the first three codes, and 0.03 mV with rst_n at 400 ns.
+   With the zeroed detector, whose slope is three times larger, a release at
+   400 ns left 0.07 mV at tt and 0.10 mV at ff_cold but 0.34 mV at ss_hot
+   and 1.82 mV at ss_cold, where the held level rose by 2.4 mV over the
+   first five codes. A trace at ss_cold showed the cause: tune_gm's
+   common-gate gate node stp charges its 2 pF from a few uA and reaches its
+   level only about 550 ns after the ramp (0.29 V at 200 ns, 0.68 V at
+   400 ns, 0.78 V at 600 ns), and the tone at rfout falls by 0.026 dB
+   meanwhile. Fix: every bench releases rst_n at 600 ns, 580 ns after the
+   ramp, which gives 0.066 mV at ss_cold and 0.057 mV at ss_hot (drift
+   bench, one run each). The search still ends 665 ns after the release.
+   The node's start-up belongs to tune_gm's bias network, whose redesign
+   can shorten the hold-off again.
 
 Benches
 -------
+
+Operating point lost with the holds open
+   The benches that hold the logic at a code (sparam, noise, kick, model
+   and the calibrate sweep) held both sample lines low. With the detector
+   whose level is zeroed in reset, the trim gate and both holds then had no
+   DC path, the operating point failed at ss_cold and fell back to a
+   transient one with the LNA unbiased: S21 read -39.7 dB at every code in
+   the calibrate sweep, so the band centre read 18 %, and the sparam bench
+   stopped (timestep too small). Fix: the held logic keeps both sample
+   lines high, as in reset, so the holds track and the zeroing amplifier
+   drives the trim gate. The sweep then converged without gmin or source
+   stepping and gave 12.81 to 12.98 dB over the codes at ss_cold.
+
+Detune that puts the AC peak on the low codes
+   The row search_found_detuned needs a gate capacitance offset that moves
+   the AC peak of S21 at 2.44 GHz to codes 0 to 3, so that a search that
+   ends on code 15 whatever it sees fails. The tuning range is one-sided and
+   small, so the offset is large. AC sweeps of all codes (cores extracted)
+   put the peak on code 8, 7, 5, 4 and 3 at tt for offsets of 0, -100,
+   -140, -180 and -260 fF, and on code 15, 12, 6, 5 and 3 at ss_hot for 0,
+   -100, -200, -260 and -400 fF. The calibrate transient at tt with -300 fF,
+   and at ss_hot with -400 and -450 fF, stopped at the supply ramp (timestep
+   too small), because the offset leaves the sense node with almost no
+   capacitance. Fix: the row runs at tt with -260 fF, where code 15 lies
+   0.127 dB below the peak, and ss_hot stands in the pending list.
 
 Stability sweep below the rows' band
    A decade sweep in the sp analysis does not end on its stop frequency

@@ -53,7 +53,7 @@ Each set comes from `signoff sim signoff/listune.toml model --corner CORNER --sa
 | ss_cold | 0.062 dB | +1.80 dBm | 15 and 15 |
 | ff_cold | 0.029 dB | +1.30 dBm | 15 and 8 |
 
-The gain at 2.44 GHz changes by only 0.1 dB over the codes, so a peak code that differs between the model and the transistors costs under 0.03 dB.
+The gain at 2.44 GHz changes by only 0.1 dB over the codes, so a peak code that differs between the model and the transistors costs under 0.03 dB of gain. It costs noise as well, which the model does not carry: the noise bench with both cores extracted gives 2.59 dB at code 8 and 3.33 dB at code 15 at tt (CI run of commit 17dec26), so a peak code that moves from 8 to 15 costs 0.74 dB of NF.
 
 ## Running the sweep
 
