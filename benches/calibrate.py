@@ -218,16 +218,32 @@ def gate_cap_delta():
     return value.strip()
 
 
+def code_levels(code, vdd):
+    """Voltages of b0 to b3 for a code, as format fields bit0 to bit3"""
+    return {f"bit{bit}": vdd * ((code >> bit) & 1) for bit in range(4)}
+
+
 def set_code(code, vdd):
-    return SET_CODE.format(**{f"bit{bit}": vdd * ((code >> bit) & 1) for bit in range(4)})
+    return SET_CODE.format(**code_levels(code, vdd))
+
+
+def deck_fields(vdd):
+    """Fields of DECK that every whole-circuit run of this corner shares"""
+    return dict(
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+        vdd=vdd, ramp=RAMP_S, emf=EMF_PEAK_V, freq=F_RF_HZ, gate_cap_delta=gate_cap_delta())
+
+
+def logic_text(vdd, release):
+    """The logic in d_cosim with its clock, and rst_n rising at release"""
+    return LOGIC.format(vdd=vdd, half=0.5 * vdd, root=ROOT, release=release,
+                        release_end=release + 100e-12)
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    common = dict(
-        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        vdd=vdd, ramp=RAMP_S, emf=EMF_PEAK_V, freq=F_RF_HZ, gate_cap_delta=gate_cap_delta())
+    common = deck_fields(vdd)
     if common["gate_cap_delta"] != "0":
         log(f"M1 gate capacitance offset {common['gate_cap_delta']}F")
 
@@ -235,10 +251,8 @@ def main():
     release = reset_release_s()
     if release != RESET_RELEASE_S:
         log(f"reset released at {release * 1e9:.0f} ns")
-    logic = LOGIC.format(vdd=vdd, half=0.5 * vdd, root=ROOT, release=release,
-                         release_end=release + 100e-12)
     decks.run_deck(folder, "calibrate", DECK.format(
-        logic=logic, analysis=TRANSIENT.format(step=STEP_S, stop=release + SEARCH_SPAN_S), **common), "calibrate")
+        logic=logic_text(vdd, release), analysis=TRANSIENT.format(step=STEP_S, stop=release + SEARCH_SPAN_S), **common), "calibrate")
 
     # Read the search result
     record = rfmeas.read_wrdata(os.path.join(folder, "tran.txt"))

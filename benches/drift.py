@@ -46,8 +46,8 @@ def fixed_code_logic(logic, code, vdd):
     """The calibrate bench's logic with its code outputs cut off and the code held"""
     if logic.count(LOGIC_CODE_OUT) != 1:
         raise MeasurementError("drift: the calibrate logic's code outputs were not found")
-    bits = {f"bit{bit}": vdd * ((code >> bit) & 1) for bit in range(4)}
-    return logic.replace(LOGIC_CODE_OUT, SPARE_CODE_OUT) + FIXED_CODE.format(code=code, **bits)
+    return logic.replace(LOGIC_CODE_OUT, SPARE_CODE_OUT) + FIXED_CODE.format(
+        code=code, **calibrate.code_levels(code, vdd))
 
 
 def sample_instants(time, sample_a, sample_b, vdd, after):
@@ -104,19 +104,14 @@ def main():
     code = int(calibrate.corner_parameter("drift_code", DRIFT_CODE))
     if not 0 <= code < CODE_COUNT:
         raise MeasurementError(f"drift_code {code} is not a 4-bit code")
-    common = dict(
-        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        vdd=vdd, ramp=calibrate.RAMP_S, emf=calibrate.EMF_PEAK_V, freq=calibrate.F_RF_HZ,
-        gate_cap_delta=calibrate.gate_cap_delta())
 
     # Run the schedule with the code held
     release = calibrate.reset_release_s()
     log(f"code {code}, reset released at {release * 1e9:.0f} ns")
-    logic = calibrate.LOGIC.format(vdd=vdd, half=0.5 * vdd, root=ROOT, release=release,
-                                   release_end=release + 100e-12)
+    logic = fixed_code_logic(calibrate.logic_text(vdd, release), code, vdd)
     analysis = TRANSIENT.format(step=calibrate.STEP_S, stop=release + LAST_SAMPLE_S)
     decks.run_deck(folder, "drift", calibrate.DECK.format(
-        logic=fixed_code_logic(logic, code, vdd), analysis=analysis, **common), "drift")
+        logic=logic, analysis=analysis, **calibrate.deck_fields(vdd)), "drift")
 
     # Read the hold that opens at each sample instant
     record = rfmeas.read_wrdata(os.path.join(folder, "drift.txt"))

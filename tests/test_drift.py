@@ -98,8 +98,7 @@ def test_held_value_past_the_record_fails():
 # Fixed code in the calibrate logic
 
 def test_fixed_code_cuts_the_code_outputs():
-    logic = drift.calibrate.LOGIC.format(vdd=VDD, half=0.6, root="/r", release=200e-9,
-                                         release_end=200.1e-9)
+    logic = drift.calibrate.logic_text(VDD, 200e-9)
     fixed = drift.fixed_code_logic(logic, 9, VDD)
     assert "code0_spare" in fixed
     assert "vcode0 code0_l 0 1.2" in fixed
