@@ -87,6 +87,7 @@ Operating conditions
    :header: Quantity, Condition, Note
 
    Supply, 1.08 to 1.32 V, 1.20 V typical
+   Supply impedance, "vdd held by a low-impedance source at the IP, as in every bench, which drives it from an ideal source", "vdd is the AC ground of the cascode gate (M2), the cold end of the primary and the top of Lload, so it must be decoupled at the IP; series inductance on vdd without that decoupling is not covered by these figures"
    Temperature, -40 to 105 C, 27 C typical
    Bias current, 50 uA into ibias, one mirror output for each block
    Clock, 100 MHz (95.8 MHz at the least), "square wave with 100 ps edges, as the benches run it"
@@ -144,7 +145,7 @@ distance from the worst figure to the limit, positive when the row is met.
    iip3_stretch, at least -8 dBm (stretch), +1.87 dBm, tt only, 9.87 dB, model (fitted on cores extracted), met
    model_gain, at most 0.7 dB, 0.093 dB, ss_hot, 0.607 dB, model against cores extracted, met
    im3_slope (project), at most 0.5 dB/dB, 0.45, ss_hot, 0.05, cores extracted, met
-   power, at most 17 mW, 8.45 mW, tt only, 8.55 mW, cores extracted, met
+   power, at most 17 mW, "8.45 mW at the chosen code 8; codes 9 to 15 draw more, because tune_gm's M8 carries the vtune_n current", tt only, 8.55 mW, cores extracted, met
    comparator_offset, none (stretch), 1.11 mV sigma, "tt only, 30 samples", , schematic, measured
    detector_step, at least 0 mV (stretch), 26.62 mV, ss_hot, 26.62 mV, schematic, met
    detector_margin (goal), at least 5, 24.0, "ss_hot step, tt offset", 19.0, schematic, met
@@ -322,8 +323,8 @@ clock.
 
 The logic power comes from the flow's report at its default activity. It is
 not part of the power row, which is measured on the transistors with the logic
-in d_cosim, so the total at tt is about 9.26 mW for the analog blocks and the
-kit buffers plus up to 0.21 mW for the logic.
+in d_cosim: 8.45 mW at tt for the analog blocks and the kit buffers at the
+chosen code 8, more at codes 9 to 15, plus up to 0.21 mW for the logic.
 
 Planted faults
 ~~~~~~~~~~~~~~

@@ -37,7 +37,7 @@ python3 -m pip install -r requirements-test.txt && make test
 
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit 17dec26 (42.7 minutes on 8 cores; verdicts SIGNOFF OPEN for `listune`, whose failed rows comparator_error, comparator_bias, beta_phase and dac_error all stand in `signoff/pending`, and SIGNOFF PASS for `lna_core` and `tune_gm`). The datasheet (`doc/datasheet.rst`) gives every row with its margin. In every whole-circuit bench lna_core and tune_gm are simulated from their extracted layouts (capacitance only) and the other blocks (tune_dac, detector, comparator, bias, the kit buffers) from their schematics, so the sign-off tool labels these rows "on the schematic". The worst value is taken over the four corners and, where the row asks for it, over the seeded mismatch samples at each.
+The figures below come from `bash .ci/run` with an empty HOME in a clean clone of commit 17dec26 (42.7 minutes on 8 cores; verdicts SIGNOFF OPEN for `listune`, whose failed rows comparator_error, comparator_bias, beta_phase and dac_error all stand in `signoff/pending`, and SIGNOFF PASS for `lna_core` and `tune_gm`). The datasheet (`doc/datasheet.rst`) gives every row with its margin. In every whole-circuit bench lna_core and tune_gm are simulated from their extracted layouts (capacitance only) and the other blocks (tune_dac, detector, comparator, bias, the kit buffers) from their schematics, so the sign-off tool labels these rows "on the schematic". The worst value is taken over the four corners and, where the row asks for it, over the seeded mismatch samples at each. Every bench drives vdd from an ideal source at the IP's pin, and vdd is the AC ground of the cascode gate (M2), the cold end of the transformer primary and the top of Lload, so the figures hold only with vdd decoupled at the IP; series inductance on vdd without that decoupling is not covered by them.
 
 | Row | Limit | At tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The figures below come from `bash .ci/run` with an empty HOME in a clean clone o
 | stability_k | above 1 | 3.17 | 3.04 | ss_cold | cores extracted | met |
 | stability_delta | below 1 | 0.989 | 0.990 | ss_cold | cores extracted | met |
 | tuning_loop | at most 0.01 | 2.8e-7 | 3.7e-7 | ff_cold | cores extracted | met |
-| power | at most 17 mW | 8.45 mW | 8.45 mW | tt only | cores extracted | met |
+| power | at most 17 mW | 8.45 mW at the chosen code 8; codes 9 to 15 draw more, because tune_gm's M8 carries the vtune_n current | 8.45 mW | tt only | cores extracted | met |
 | comparator_offset | none (stretch) | 1.11 mV sigma | 1.11 mV | tt, 30 samples | schematic | measured |
 | detector_step | at least 0 mV (stretch) | 28.81 mV | 26.62 mV | ss_hot | schematic | met; detector_margin = 24.0 against 5 |
 | detector_slope (project row) | at least 25 mV | 28.81 mV | 26.62 mV | ss_hot | schematic | met |
